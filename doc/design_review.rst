@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work from the requirements and the
+plan alone, and a second set of cases came from a later reading of the plan
+and the specification. No circuit was simulated in either review. Each
+finding below was checked against the plan, and the plan or the design was
+fixed. The last column names the test or run that covers the finding, or
+states plainly that nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With the bias off while disabled and two settle steps, the first
+       strobes came before ix rose and each bit got 34 ns against node time
+       constants of 10 to 50 ns. The search kept the early bits and held a
+       code near 48 to 63, a tone near 460 mV at tt.
+     - serious
+     - The master line stays biased while disabled and only the legs are
+       steered. The SAR runs at clk/16 with 6 settle steps. The settling
+       bench showed 87 to 104 ns after a 32 LSB step with the unit sizes
+       of the plan halved, so each bit takes 3 steps (45 clocks to the
+       sampling edge) and calibration takes 1.2 us at 20 MHz.
+     - cg_step (settle_en_ns, settle_msb_ns, rows cg_settle_enable and
+       cg_settle_trim at every corner); sine20 prints held_code and
+       search_settle_lsb; calibration_time.
+   * - DR2
+     - Comparator kickback moved vref, which sits on 1 kohm with only a
+       gate, by tens of mV at every strobe, always with one sign.
+     - serious
+     - outn and vref are sampled onto equal capacitors through matched
+       switches that open before the strobe and stay open once done rises.
+     - comparator bench with the real source impedances (offset_mv per
+       draw, nominal run at every corner); amplitude_5mhz and its mismatch
+       run.
+   * - DR3
+     - The truncating search held the code up to 1 LSB low, calibration
+       sensed one load only, and 1 um loads had 1.5 % sigma, about 5 %
+       worst against 4 %.
+     - serious
+     - Loads are 5.73 um wide. A half-LSB leg turns on with done.
+     - trim bench prints half_pct (0.34 %); amplitude_5mhz and
+       amplitude_5mhz_mismatch.
+   * - DR4
+     - The logic followed the synchronised en while the bias followed the
+       pin, so a short en pulse restarted the bias but not the search, and
+       a stopped clock left run and the bias on.
+     - minor
+     - The logic resets asynchronously from en and releases through its
+       synchroniser; bias_on comes from the logic's reset state.
+     - tests/logic bench: short en pulses, en low mid-search, stopped clock
+       with en low.
+   * - DR5
+     - iref or vref out of range ends the search at a rail and done still
+       rises.
+     - minor
+     - sat flags a held code at a rail with the last decision asking for
+       more. iref window stated as 10 uA +- 5 %.
+     - tests/logic bench with the comparator stuck high and stuck low;
+       cal_iref_low and cal_iref_high (see R1).
+   * - DR6
+     - vccd and vdda were independent, but vccd-domain signals drive vdda
+       devices.
+     - minor
+     - vccd equals vdda within 50 mV.
+     - Every corner ties them. Not otherwise tested.
+   * - DR7
+     - The calibration logic ran at the full clock with an enable.
+     - minor
+     - The SAR register is clocked at clk/16 from the prescaler.
+     - tests/logic bench. The flow's timing of the divided clock is not
+       built yet.
+   * - DR8
+     - Gate feedthrough was 4 to 6 dB worse than budgeted.
+     - minor
+     - Switch width follows the tap current in 1 um fingers, and dummy
+       fingers with source and drain at vss give every gate five fingers.
+     - sfdr_20mhz on the schematic. The extracted array and its coupling
+       report are not built yet.
+   * - DR9
+     - In dfrbp, Q_N is one inverter later than Q, a duty error of 8 to
+       15 ps.
+     - minor
+     - Every gate edge is retimed by the falling clock through matched p
+       and n halves in the drive block.
+     - drive bench (duty_err_ps, pn_skew_ps); sine20 prints h2_dbc. The
+       model's separate edge times are not built yet.
+   * - DR10
+     - About 900 MOSFETs at a 320 MHz clock could push CI past 60 minutes.
+     - minor
+     - Calibration is shortened by keeping the bias alive. ngspice cuts
+       trtol to 1 once XSPICE devices are present; xtrtol=7 restores the
+       default.
+     - The README records the CPU time of sine20 and the CI wall time.
+   * - R1
+     - The trim span ignored the +-5 % iref window: with 9.5 uA at ff_hot
+       the plan's search needed +20.8 % against +21.1 % available, so a
+       good part could end at code 63.
+     - serious
+     - The mid-code current was centred on the simulated need over
+       corners with iref at both ends of its window: -10.8 % to +9.3 %
+       against a span of -21.5 % to +20.6 %.
+     - cal_iref_low (9.5 uA at ff_hot) and cal_iref_high (10.5 uA at
+       ss_cold) with rows on the held code and the tone; trim_span.
+   * - R2
+     - The model held tap currents, edge times, loads and a pole, but not
+       gate feedthrough or output-impedance distortion, so it would report
+       near 70 dBc against 55 to 60 dBc from the transistors, beyond the
+       3 dB of model_agreement.
+     - serious
+     - The model must take each tap's gate-to-output charge and its
+       output-voltage-dependent current from block benches at the same
+       corner.
+     - Not covered: the model is not built yet (signoff/pending).
+   * - R3
+     - The comparator bench printed a sigma, and sign-off then took the
+       sigma of 30 sigmas, which would pass a comparator three times over
+       its limit.
+     - serious
+     - Each run prints the signed offset of its one draw as offset_mv.
+       Sign-off takes the sigma; the nominal run at each corner gives the
+       systematic offset.
+     - comparator_offset (30 samples, sigma); offset measurement tests in
+       tests/cases.

@@ -1,0 +1,96 @@
+#!/usr/bin/env tclsh
+# usage: tclsh doc/plots/sine20.tcl RUN_FOLDER OUTPUT.png
+#
+# Two panels from a sine20 run: the last two periods of outp - outn and the
+# harmonics 2 to 17 of the last period.
+
+if {$argc != 2} {
+    puts stderr "usage: tclsh doc/plots/sine20.tcl RUN_FOLDER OUTPUT.png"
+    exit 2
+}
+lassign $argv folder output
+
+proc fail {message} {
+    puts stderr "sine20 plot: $message"
+    exit 1
+}
+
+set wave [file join $folder sine20_wave]
+set spectrum [file join $folder sine20_spectrum.txt]
+foreach path [list $wave $spectrum] {
+    if {![file readable $path]} {
+        fail "no $path"
+    }
+}
+
+# last 100 ns of the waveform, in ns and mV
+set handle [open $wave r]
+set samples {}
+while {[gets $handle line] >= 0} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] < 2 || ![string is double -strict [lindex $fields 0]]} continue
+    lappend samples [lindex $fields 0] [lindex $fields 1]
+}
+close $handle
+if {[llength $samples] < 200} {
+    fail "too few samples in $wave"
+}
+set end [lindex $samples end-1]
+set start [expr {$end - 100e-9}]
+
+# harmonic levels as printed by ngspice: index, the plot's scale, value
+set handle [open $spectrum r]
+set levels {}
+while {[gets $handle line] >= 0} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 3 && [string is integer -strict [lindex $fields 0]] \
+            && [string is double -strict [lindex $fields 2]]} {
+        lappend levels [lindex $fields 0] [lindex $fields 2]
+    }
+}
+close $handle
+if {[llength $levels] != 36} {
+    fail "expected harmonics 0 to 17 in $spectrum"
+}
+
+set dir [file normalize [file join $folder tmp_plot]]
+file mkdir $dir
+set data [file join $dir wave.dat]
+set handle [open $data w]
+foreach {time value} $samples {
+    if {$time >= $start} {
+        puts $handle [format "%.4f %.4f" [expr {($time - $start) * 1e9}] [expr {$value * 1e3}]]
+    }
+}
+close $handle
+set bars [file join $dir harmonics.dat]
+set handle [open $bars w]
+foreach {index value} $levels {
+    if {$index >= 2} {
+        puts $handle "$index $value"
+    }
+}
+close $handle
+
+set title "schematic netlist at tt, from signoff sim sine20 --corner tt (run folder [file tail [file dirname [file dirname [file dirname $folder]]]])"
+set script [file join $dir plot.gp]
+set handle [open $script w]
+puts $handle "set terminal pngcairo size 900,420 font 'DejaVu Sans,9'
+set output '$output'
+set multiplot layout 1,2 title '$title' noenhanced
+set xlabel 'time (ns)'
+set ylabel 'outp - outn (mV)'
+set grid
+plot '$data' using 1:2 with lines lw 1.5 notitle
+set xlabel 'harmonic'
+set ylabel 'level (dBc)'
+set xrange \[1:18\]
+set yrange \[-100:0\]
+set xtics 1
+plot '$bars' using 1:(-100):(0):(\$2 + 100) with vectors nohead lw 4 notitle, -40 with lines dt 2 title 'SFDR limit (H2 to H13)'
+unset multiplot"
+close $handle
+if {[catch {exec gnuplot $script} message]} {
+    fail "gnuplot: $message"
+}
+puts "sine20 plot: wrote $output"

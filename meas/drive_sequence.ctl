@@ -1,0 +1,68 @@
+*ng_script
+
+* inputs
+foreach name drive_vccd drive_tclk drive_first drive_states
+  if ( $name eq $name )
+    if ( length($name) ne 1 )
+      echo "drive_sequence: error: $name must be a single value"
+      quit 1
+    end
+  else
+    echo "drive_sequence: error: no vector $name"
+    quit 1
+  end
+end
+foreach node p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7
+  if ( v($node) eq v($node) )
+  else
+    echo "drive_sequence: error: no vector $node"
+    quit 1
+  end
+end
+if ( (drive_vccd lt 0.5) or (drive_vccd gt 5) )
+  echo "drive_sequence: error: drive_vccd out of range"
+  quit 1
+end
+if ( drive_tclk le 0 )
+  echo "drive_sequence: error: drive_tclk must be positive"
+  quit 1
+end
+if ( (drive_states lt 16) or (drive_states ne floor(drive_states)) )
+  echo "drive_sequence: error: drive_states must be a whole number of at least 16"
+  quit 1
+end
+let drive_start = drive_first - drive_tclk
+let drive_stop = drive_first + (drive_states - 1) * drive_tclk
+if ( (drive_start lt time[0]) or (drive_stop gt time[length(time) - 1]) )
+  echo "drive_sequence: error: samples outside the simulated time"
+  quit 1
+end
+
+* one sample per state, the reset state first
+let sequence_errors = 0
+let drive_state = 0
+while drive_state le drive_states
+  let drive_at = drive_start + drive_state * drive_tclk
+  let drive_phase = drive_state % 16
+  let drive_wrong = 0
+  foreach tap 0 1 2 3 4 5 6 7
+    let drive_high = ((drive_phase le 8) and ($tap lt drive_phase)) or ((drive_phase gt 8) and ($tap ge drive_phase - 8))
+    unlet drive_p drive_n
+    meas tran drive_p find v(p$tap) at=$&drive_at > /dev/null
+    meas tran drive_n find v(n$tap) at=$&drive_at > /dev/null
+    if ( (drive_p eq drive_p) and (drive_n eq drive_n) )
+    else
+      echo "drive_sequence: error: no sample of tap $tap at $&drive_at s"
+      quit 1
+    end
+    let drive_plevel = (drive_p gt 0.8 * drive_vccd) - (drive_p lt 0.2 * drive_vccd)
+    let drive_nlevel = (drive_n gt 0.8 * drive_vccd) - (drive_n lt 0.2 * drive_vccd)
+    let drive_want = 2 * drive_high - 1
+    if ( (drive_plevel ne drive_want) or (drive_nlevel ne -drive_want) )
+      let drive_wrong = 1
+    end
+  end
+  let sequence_errors = sequence_errors + drive_wrong
+  let drive_state = drive_state + 1
+end
+print sequence_errors

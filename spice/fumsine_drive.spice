@@ -1,0 +1,85 @@
+.subckt fumsine_drive clk run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss
+
+* clock buffers
+* clkn clocks the tap pull-downs and clkp the pull-ups and the counter. clkp comes one
+* inverter after clkn, so the counter switches only after every tap is closed, and at
+* the falling edge each tap pulls one node down just before it pulls the other up.
+xclkbuf clk vss vss vccd vccd clkb sky130_fd_sc_hd__clkbuf_2
+xmpcn clkn clkb vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clkn rising times every tap, about 80 fF
+xmncn clkn clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feet off before clkp rises
+xmpcp clkp clkn vccd vccd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 100 fF with the flop clocks
+xmncp clkp clkn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast falling clkp keeps the overlap short
+
+* reset synchroniser
+* The counter leaves reset on a falling clock edge. A dfrbp master is reset only while
+* its clock is high, so a release in that phase would let flop 0 take its D early.
+xsync clkp vccd run vss vss vccd vccd runs sky130_fd_sc_hd__dfrtn_1
+xmprb runb runs vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
+xmnrb runb runs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
+
+* wire estimates
+cw_clkb clkb vss 5f
+cw_clkn clkn vss 15f
+cw_clkp clkp vss 20f
+cw_run run vss 2f
+cw_runs runs vss 10f
+cw_runb runb vss 8f
+
+* johnson counter
+xff0 clkp qn7 runs vss vss vccd vccd q0 qn0 sky130_fd_sc_hd__dfrbp_1
+xff1 clkp q0 runs vss vss vccd vccd q1 qn1 sky130_fd_sc_hd__dfrbp_1
+xff2 clkp q1 runs vss vss vccd vccd q2 qn2 sky130_fd_sc_hd__dfrbp_1
+xff3 clkp q2 runs vss vss vccd vccd q3 qn3 sky130_fd_sc_hd__dfrbp_1
+xff4 clkp q3 runs vss vss vccd vccd q4 qn4 sky130_fd_sc_hd__dfrbp_1
+xff5 clkp q4 runs vss vss vccd vccd q5 qn5 sky130_fd_sc_hd__dfrbp_1
+xff6 clkp q5 runs vss vss vccd vccd q6 qn6 sky130_fd_sc_hd__dfrbp_1
+xff7 clkp q6 runs vss vss vccd vccd q7 qn7 sky130_fd_sc_hd__dfrbp_1
+
+* gate drivers
+* Q and Q_N of a dfrbp rise and fall through different paths, so they are only
+* sampled here. Every gate edge is timed by the falling clock edge through matched p
+* and n halves, half a clock after the counter.
+xtap0 q0 qn0 clkn clkp runb p0 n0 vccd vss fumsine_drive_tap
+xtap1 q1 qn1 clkn clkp runb p1 n1 vccd vss fumsine_drive_tap
+xtap2 q2 qn2 clkn clkp runb p2 n2 vccd vss fumsine_drive_tap
+xtap3 q3 qn3 clkn clkp runb p3 n3 vccd vss fumsine_drive_tap
+xtap4 q4 qn4 clkn clkp runb p4 n4 vccd vss fumsine_drive_tap
+xtap5 q5 qn5 clkn clkp runb p5 n5 vccd vss fumsine_drive_tap
+xtap6 q6 qn6 clkn clkp runb p6 n6 vccd vss fumsine_drive_tap
+xtap7 q7 qn7 clkn clkp runb p7 n7 vccd vss fumsine_drive_tap
+.ends
+
+.subckt fumsine_drive_tap q qn clkn clkp runb p n vccd vss
+
+* clocked inverters
+* The clock devices sit next to ap and an, so a data edge while they are off moves no
+* charge onto the latch.
+xmnq nfoot q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 ps sigma at the crossing
+xmnc ap clkn nfoot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 ps sigma at the crossing
+xmpq phead q vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance under the clock device
+xmpc ap clkp phead vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pull-up about as fast as the pull-down
+xmnqn nfootn qn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the p side
+xmncn an clkn nfootn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the p side
+xmpqn pheadn qn vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the p side
+xmpcn an clkp pheadn vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the p side
+
+* reset without a clock
+xmnrs an runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only has to tip the keeper
+xmnrd ap vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off, matches the reset drain on an
+
+* aligner
+xmpa an ap vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper, the clocked inverters do the switching
+xmna an ap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper
+xmpb ap an vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper
+xmnb ap an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper
+
+* wire estimates
+cw_ap ap vss 1f
+cw_an an vss 1f
+
+* output stage
+xmpp p ap vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with the nfet sets the crossing near 2/3 of vccd
+xmnp p ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold delays the rising gate against the falling one
+xmpn n an vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the p side
+xmnn n an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the p side
+.ends

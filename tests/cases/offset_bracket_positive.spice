@@ -1,0 +1,21 @@
+offset search against a comparator that trips at +1.234 mV
+* expect offset_mv 1.234 0.006
+* expect offset_step_mv 0.00977 0.0001
+rdummy 1 0 1k
+.control
+set num_threads=1
+op
+let trip = 1.234e-3
+let offset_low = -0.02
+let offset_high = 0.02
+let offset_low_checked = 0
+let offset_high_checked = 0
+let offset_level = offset_low
+repeat 14
+  let offset_decision = offset_level gt trip
+  source $ROOT/meas/offset_bracket.ctl
+end
+echo "offset_mv = $&offset_mv"
+echo "offset_step_mv = $&offset_step_mv"
+.endc
+.end

@@ -1,0 +1,16 @@
+Spectrum measurement: thirteenth at -45 dBc is worse than second at -55 dBc
+* expect spectrum_sfdr_db 45 0.01
+* expect spectrum_h2_dbc -55 0.01
+b1 s 0 v = 0.1*sin(2*pi*20e6*time) + 0.1*1.77828e-3*sin(2*2*pi*20e6*time) + 0.1*5.62341e-3*sin(13*2*pi*20e6*time)
+r1 s 0 1k
+.control
+op
+tran 48.828125p 200n 0 20p
+let spectrum_signal = v(s)
+let spectrum_fund = 20e6
+let spectrum_end = 200n
+
+source $ROOT/meas/spectrum.ctl
+print spectrum_fund_mvpp spectrum_sfdr_db spectrum_h2_dbc spectrum_h3_dbc spectrum_h15_dbc spectrum_h17_dbc
+.endc
+.end

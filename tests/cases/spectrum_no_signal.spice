@@ -1,0 +1,12 @@
+Spectrum measurement: no signal vector
+* expect-fail spectrum: error: no vector spectrum_signal
+r1 s 0 1k
+v1 s 0 1
+.control
+op
+tran 48.828125p 200n 0 20p
+let spectrum_fund = 20e6
+let spectrum_end = 200n
+source $ROOT/meas/spectrum.ctl
+.endc
+.end
