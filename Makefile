@@ -23,7 +23,7 @@ $(COSIM): rtl/fumsine_cal.sv rtl/fumsine_cal_cosim.sv
 # main job: typical 20 MHz run and its plot
 sine20: $(COSIM)
 	signoff sim signoff/fumsine.toml sine20 --corner tt --samples 0 --out build/signoff/main
-	tclsh doc/plots/sine20.tcl build/signoff/main/spec/sine20/tt doc/sine20_tt.png
+	tclsh doc/plots/sine20.tcl build/signoff/main/spec/sine20/tt doc/sine20_tt.png "make, signoff sim sine20 --corner tt"
 
 test: $(COSIM) test-cases test-logic signoff
 

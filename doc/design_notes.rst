@@ -51,6 +51,69 @@ Up span below 20 %
    master diode 55 units to keep the mid-code current in the middle of the
    search's need. The trim bench gives 20.57 % at ff_hot, the worst corner.
 
+Drive
+-----
+
+Flop delays differ for a rising and a falling Q
+   The first drive sampled Q and Q_N through inverters, a cross-coupled
+   aligner and skewed output stages, and its steering duty error was 51 ps
+   at tt. A dfrbp switches Q through different internal paths for a rising
+   and a falling edge, and the aligner only averages the two gate drives of
+   one edge. Each tap is now retimed on the falling clock edge through two
+   matched clocked halves, half a clock after the counter, which gives
+   0.13 ps at tt (drive bench).
+
+Counter released one state early at ss_cold
+   Every sampled state was off by one at ss_cold. A dfrbp master is forced
+   to its reset value only while the clock is high, and slowly at ss_cold,
+   so a release 0.6 ns after a rising edge let flop 0 take its D at once.
+   A dfrtn synchroniser now releases the counter on the falling edge.
+
+Ratioed set devices in the retimer
+   Set devices that fought the latch pull-ups gave about 6 ps sigma per
+   edge and duty errors of 9 to 22 ps in four mismatch samples. Both latch
+   nodes are now driven by clocked inverters and held by minimum keepers.
+
+Charge sharing in shared clocked nodes
+   At ff_hot the latch nodes moved by up to 0.38 V at each counter edge,
+   from shared head and foot nodes and from a race between the clock and Q.
+   The clock devices now sit next to the latch nodes, and the counter is
+   clocked from the last clock phase to switch.
+
+Comparator
+----------
+
+Latch pair dominated the offset
+   With 25 um^2 inputs (20/1.25) on a strong tail, two mismatch samples
+   gave +3.7 and -10.6 mV. The input drains collapsed early, so the latch
+   nfets' threshold mismatch reached the input almost undivided. A wide,
+   short input pair (300/0.3, 90 um^2) on a weaker tail and 6/0.3 latch
+   nfets cut that ratio to about 0.2, and the 30-sample sigma is 1.22 mV.
+
+Glitch on cmp near the trip point
+   With the first sizing both StrongARM outputs could dip below the
+   threshold of the set and reset inverters at once, and the NOR latch
+   pulsed cmp during the strobe. The pulse ended before the strobe fell,
+   so the registered decision was right. The decision-time measurement
+   rejects any return of cmp before the next strobe.
+
+Ringing on the vref pin in the bench
+   Trapezoidal integration rang on the vref node while the sampling
+   switches were open, so the comparator bench integrates with gear.
+
+Calibration logic
+-----------------
+
+No reset edge at power-up under Verilator
+   Verilator is two-state and starts the synchroniser at 0, so a low en
+   made no falling edge and the outputs started at 0 in place of the reset
+   code 100000. The co-simulation library is built with --x-initial-edge.
+
+XSPICE time behind the co-simulation
+   With a 10 ps d_cosim delay, ngspice printed "XSPICE time is behind
+   vtime" 31 times in one calibration. The decks give the model a 300 ps
+   delay, an estimate of a flop's clock to output.
+
 Simulation
 ----------
 

@@ -1,12 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/run_cases.tcl [case ...]
-#
-# A case is an ngspice deck in tests/cases whose comment lines state what
-# it must give:
-#   * expect NAME VALUE TOLERANCE   NAME = number is printed, within VALUE +- TOLERANCE
-#   * expect-fail TEXT              ngspice exits non-zero and prints TEXT
-# A case named in tests/misses may fail without failing the run, and is
-# listed as a miss. $ROOT in a deck is replaced by the project's root.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests]

@@ -1,14 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh doc/plots/sine20.tcl RUN_FOLDER OUTPUT.png
-#
-# Two panels from a sine20 run: the last two periods of outp - outn and the
-# harmonics 2 to 17 of the last period.
+# usage: tclsh doc/plots/sine20.tcl RUN_FOLDER OUTPUT.png RUN
 
-if {$argc != 2} {
-    puts stderr "usage: tclsh doc/plots/sine20.tcl RUN_FOLDER OUTPUT.png"
+if {$argc != 3} {
+    puts stderr "usage: tclsh doc/plots/sine20.tcl RUN_FOLDER OUTPUT.png RUN"
     exit 2
 }
-lassign $argv folder output
+lassign $argv folder output run
 
 proc fail {message} {
     puts stderr "sine20 plot: $message"
@@ -72,7 +69,7 @@ foreach {index value} $levels {
 }
 close $handle
 
-set title "schematic netlist at tt, from signoff sim sine20 --corner tt (run folder [file tail [file dirname [file dirname [file dirname $folder]]]])"
+set title "sine20, schematic netlist at tt: $run"
 set script [file join $dir plot.gp]
 set handle [open $script w]
 puts $handle "set terminal pngcairo size 900,420 font 'DejaVu Sans,9'

@@ -36,7 +36,53 @@ until the full-scale drop across a load equals a supply-referred reference.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the CI run of commit a82bcfc on a clean clone
+(`.ci/run`, 2026-12-19), which ended SIGNOFF OPEN: every transistor row is
+met, and the open items are the parts listed in signoff/pending. Every
+figure is from the schematic netlist with junction areas and estimated wire
+loads; no block is drawn yet. "Worst" is the worst value over the corners
+tt, ss_cold and ff_hot, or over the 8 or 30 fixed-seed mismatch samples at
+tt where the row has samples.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Calibrated 20 MHz tone, typical (function_typ) | 360 to 440 mV | 389.2 mV | tt | schematic |
+| Calibrated 20 MHz tone, every corner (function) | 360 to 440 mV | 387.5 mV | ss_cold | schematic |
+| SFDR through H13 at 20 MHz | at least 40 dBc | 65.6 dBc | ss_cold | schematic |
+| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 58.8 dBc | tt sample 7 | schematic |
+| SFDR through H13 at 5 MHz, typical | at least 48 dBc | 79.0 dBc | tt | schematic |
+| Fundamental at 5 MHz after calibration | 384 to 416 mV | 398.0 mV | tt | schematic |
+| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 395.4 mV | tt sample 8 | schematic |
+| Enable to done at the 20 MHz setting | at most 2 us | 1.206 us | ss_cold | schematic |
+| Flatness from 1 to 20 MHz | at most 1 dB | 0.25 dB | ss_cold | schematic |
+| Supply current at 1.8 V, 20 MHz | at most 3 mA | 0.50 mA | tt | schematic |
+| Model SFDR against the transistors | at most 3 dB | not measured | | model not built |
+| Trim span each side of mid-code | at least 20 % | 20.57 % | ff_hot | schematic |
+| Largest trim step | at most 1 % | 0.88 % | ss_cold | schematic |
+| Comparator offset, sigma of 30 samples | at most 2 mV | 1.22 mV | tt | schematic |
+| Coefficient generator overshoot | at most 5 % | 0.017 % | ff_hot | schematic |
+| Logic bench, reset test, setup and hold slack, routing | | not measured | | not built |
+| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 67.4 dBc | ss_cold | schematic |
+| Calibrated amplitude within 1.5 % (stretch) | 394 to 406 mV | 398.0 mV | tt | schematic |
+| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 395.4 mV | tt sample 8 | schematic |
+
+The project's own rows in signoff/fumsine.toml hold the blocks to their
+budgets, and all were met in the same run: calibration with iref 9.5 uA at
+ff_hot held code 43 and 392.7 mV, and with 10.5 uA at ss_cold code 18 and
+388.0 mV; the coefficient generator settled to 0.1 LSB within 126 ns of
+enable and 104 ns of a 32 LSB trim step; the drive kept a duty error of
+6.0 ps or less over mismatch and its tap edges within 2.2 ps of the grid;
+the comparator's offset without mismatch stayed within 0.12 mV and it
+decided within 1.84 ns.
+
+One sine20 run at tt takes 15 min 15 s of one core (`signoff sim
+signoff/fumsine.toml sine20 --corner tt`, on this machine), and 17.9
+minutes in the CI run with eight runs in parallel. The CI run took 88 minutes of wall time on 8 cores
+(`make test` 5310 s), against an aim of 30 minutes: the 27 whole-circuit
+runs (sine20, sine5 and flatness at three corners, 16 mismatch samples, and
+the two iref runs) take 15 to 30 minutes each, because the 320 MHz clock
+edges set the time step through about 750 MOSFETs during the 1.2 us of
+calibration.
 
 ## Running
 

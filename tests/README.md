@@ -1,0 +1,32 @@
+# Tests
+
+## Measurement cases
+
+Every measurement script in meas/ has known-answer cases in tests/cases,
+run by `tclsh tests/run_cases.tcl [case ...]` (part of `make test`). A case
+is a plain ngspice deck that needs no PDK. Its comment lines state what it
+must give:
+
+| Line | Meaning |
+|---|---|
+| `* expect NAME VALUE TOLERANCE` | `NAME = number` is printed, within VALUE +- TOLERANCE |
+| `* expect-fail TEXT` | ngspice exits non-zero and prints TEXT |
+
+`$ROOT` in a case is replaced by the project's root. A case that expects
+no failure must also print no ngspice error, because ngspice carries on
+after most errors in a control block. A case that fails stays in; while it
+is listed in tests/misses with its reason, it is reported as a miss and
+does not fail the run. A listed case that passes fails the run until it is
+taken off the list.
+
+## Logic benches
+
+tests/logic holds the self-checking Icarus bench of the calibration logic
+and the bench of its co-simulation wrapper, run by `make test-logic` at
+several step counts and once under Verilator.
+
+## Planted faults
+
+tests/faults holds patches that the sign-off's fault check applies to a
+copy of the project. Each one's first lines say that it is a deliberate test
+bug.
