@@ -205,5 +205,5 @@ Area is not given: no block is drawn yet.
 .. image:: sine20_tt.png
 
 The plot shows the last two periods of outp - outn and the harmonics of the
-last period from the typical 20 MHz run that ``make`` starts (schematic,
-tt).
+last period from the typical 20 MHz run of the CI run named in its title
+(schematic, tt). ``make`` writes the same plot from its own run.
