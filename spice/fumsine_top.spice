@@ -2,8 +2,8 @@
 
 xdrive clk run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss fumsine_drive
 xcal clk en cmp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on run sample strobe done sat vccd vss fumsine_cal
-xbias vdda vss iref ix trim5 trim4 trim3 trim2 trim1 trim0 half bias_on fumsine_bias
-xarray vdda vss ix outp outn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 fumsine_array
+xbias vdda vss iref ix vcn vcp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on fumsine_bias
+xarray vdda vss ix vcn vcp outp outn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 fumsine_array
 xloads vdda outp outn vss fumsine_loads
 xcomp vdda vss outn vref sample strobe cmp fumsine_comp
 
@@ -29,6 +29,8 @@ cw_n7 n7 vss 10f
 cw_outp outp vss 100f
 cw_outn outn vss 100f
 cw_ix ix vss 20f
+cw_vcn vcn vss 20f
+cw_vcp vcp vss 20f
 cw_trim5 trim5 vss 10f
 cw_trim4 trim4 vss 10f
 cw_trim3 trim3 vss 10f
