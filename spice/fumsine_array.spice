@@ -196,15 +196,17 @@ xcn_t5 t5 vcn t5c vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1
 xcn_t6 t6 vcn t6c vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcn_t7 t7 vcn t7c vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pfet cascodes, one 8/1 finger for each 5 uA
-xcp_g0 g0 vcp g0p vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
-xcp_r0 r0 vcp r0p vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
-xcp_g1 g1 vcp g1p vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xcp_r1 r1 vcp r1p vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xcp_g2 g2 vcp g2p vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xcp_r2 r2 vcp r2p vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xcp_g3 g3 vcp g3p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcp_r3 r3 vcp r3p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pfet cascodes, one 12/1.5 finger for each 5 uA. The long channel keeps
+* the diode-side cascodes, which have only 0.2 V across them at ff_hot,
+* from shifting their units' drains against the output side
+xcp_g0 g0 vcp g0p vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
+xcp_r0 r0 vcp r0p vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
+xcp_g1 g1 vcp g1p vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xcp_r1 r1 vcp r1p vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xcp_g2 g2 vcp g2p vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xcp_r2 r2 vcp r2p vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xcp_g3 g3 vcp g3p vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcp_r3 r3 vcp r3p vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire load estimates: gate lines run across the unit array, tails and
 * outputs across the switch row

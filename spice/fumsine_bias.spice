@@ -4,53 +4,55 @@
 xnr1 nr iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 V overdrive at 10 uA
 xnr2 iref vcn nr vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the array's nfet cascodes
 
-* master sink, a copy of the iref diode
-xnm1 nm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnr1
+* master sink
+xnm1 nm iref vss vss sky130_fd_pr__nfet_01v8 w=3.98 l=4 ad=1.15 as=1.15 pd=8.54 ps=8.54 $ 0.995 of xnr1, which centres the span on the need
 xnm2 vgp vcn nm vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnr2
 
 * Cascode gate lines. Both are fed forward from the iref pin through
 * uncascoded devices, so that no state without current exists: with vcn
 * low the iref pin rises and turns xnp on.
 xnp vcp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, copy of xnr1
-xpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet units' drains 0.48 to 0.6 V below vdda
-xpcn vcn vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xpcp
-xncn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet units' drains at 0.35 to 0.46 V
+xpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ array pfet units' drains 0.38 to 0.52 V below vdda
+xpcn vcn vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xpcp
+xncn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ array nfet units' drains at 0.35 to 0.48 V
+xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds vcn while the array's cascodes start at enable
+xcvcp vcp vdda sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ same for vcp
 
 * Master diode and legs share one gate line vgp. Every main device is built
-* from 1/10 pfet_01v8_lvt fingers (about 0.18 uA each), and every cascode
-* from 1/1 pfet_01v8 fingers on vcp. The standard-threshold cascode holds
-* the legs' drains 0.1 to 0.4 V below vdda, where the array's lvt cascodes
-* on the same line hold theirs near 0.5 V. The lvt legs keep vgp above
-* 0.7 V at ss_cold, where the master sink's cascode needs room. Legs are
-* counted in fingers, never in width: a single 1 um pfet carries 1.7 times
-* the current per um of a 32 um one.
-* 55 fingers at 10 uA: the legs' mid-code current then sits in the
-* middle of what the search needs over corners with iref +-5 %
-xpm1 pm vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=55 l=20 nf=55 ad=7.975 as=8.265 pd=70.95 ps=73.53
-xpm2 vgp vcp pm vdda sky130_fd_pr__pfet_01v8_lvt w=23.1 l=6 nf=55 ad=7.975 as=8.265 pd=70.95 ps=73.53
+* from 1/20 pfet_01v8_lvt fingers (about 0.19 uA each, 0.8 % current
+* sigma), long enough to sit in strong inversion: 1/10 fingers near
+* threshold gave 3 % and trim steps over 1 % at the major carries. lvt
+* keeps vgp above 0.6 V at ss_cold, where the master sink's cascode needs
+* room. Each cascode finger is 0.42/1 on vcp, four times the density of
+* the array's pfet cascodes, so that the legs' drains sit 0.36 to 0.45 V
+* below vdda and the master diode's cascode stays saturated at ff_hot.
+* Legs are counted in fingers, never in width.
+xpm1 pm vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=52 l=20 nf=52 ad=7.54 as=7.83 pd=67.08 ps=69.66
+xpm2 vgp vcp pm vdda sky130_fd_pr__pfet_01v8_lvt w=21.84 l=1 nf=52 ad=3.1668 as=3.2886 pd=36.92 ps=38.34
 
-* fixed leg, 108 fingers
-xpf1 pf vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=108 l=20 nf=108 ad=15.66 as=15.95 pd=139.32 ps=141.9
-xpf2 ixi vcp pf vdda sky130_fd_pr__pfet_01v8_lvt w=45.36 l=6 nf=108 ad=15.66 as=15.95 pd=139.32 ps=141.9
+* fixed leg, 103 fingers: the step at code 0 is 0.97 %, and codes 0 to 63
+* span a ratio of 1.61
+xpf1 pf vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=103 l=20 nf=103 ad=15.08 as=15.08 pd=134.16 ps=134.16
+xpf2 ixi vcp pf vdda sky130_fd_pr__pfet_01v8_lvt w=43.26 l=1 nf=103 ad=6.3336 as=6.3336 pd=73.84 ps=73.84
 
 * binary legs, 1 to 32 units
 xp51 p5 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=20 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
-xp52 d5 vcp p5 vdda sky130_fd_pr__pfet_01v8_lvt w=13.44 l=6 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+xp52 d5 vcp p5 vdda sky130_fd_pr__pfet_01v8_lvt w=13.44 l=1 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
 xp41 p4 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
-xp42 d4 vcp p4 vdda sky130_fd_pr__pfet_01v8_lvt w=6.72 l=6 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xp42 d4 vcp p4 vdda sky130_fd_pr__pfet_01v8_lvt w=6.72 l=1 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
 xp31 p3 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=20 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-xp32 d3 vcp p3 vdda sky130_fd_pr__pfet_01v8_lvt w=3.36 l=6 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xp32 d3 vcp p3 vdda sky130_fd_pr__pfet_01v8_lvt w=3.36 l=1 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
 xp21 p2 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xp22 d2 vcp p2 vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=6 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xp22 d2 vcp p2 vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 xp11 p1 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xp12 d1 vcp p1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=6 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xp12 d1 vcp p1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xp01 p0 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp02 d0 vcp p0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp02 d0 vcp p0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half-LSB leg, one unit at twice the length
 xph0 ph0 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xph1 ph vgp ph0 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph2 dh vcp ph vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph2 dh vcp ph vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Drain switches: a leg goes to ixi with its bit high, else to the dump
 * diode. The dump sits near the ix line's voltage, so a leg's drain hardly
