@@ -3,9 +3,23 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/fumsine_cal_cosim.so
 
-.PHONY: all cosim sine20 test test-cases test-logic signoff clean
+.PHONY: all setup cosim sine20 test test-cases test-logic signoff clean
 
 all: sine20
+
+# distribution packages that the plots and scripts use, installed where
+# missing so that a fresh machine needs no other step
+SETUP_PACKAGES := gnuplot:gnuplot-nox tclsh:tcl
+
+setup:
+	@missing=""; for pair in $(SETUP_PACKAGES); do \
+	    command -v $${pair%%:*} >/dev/null 2>&1 || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    if [ "$$(id -u)" -ne 0 ]; then sudo=sudo; else sudo=""; fi; \
+	    $$sudo apt-get update -q && $$sudo apt-get install -y -q $$missing \
+	        || { echo "setup: could not install$$missing"; exit 1; }; \
+	fi
 
 # calibration logic for d_cosim
 cosim: $(COSIM)
@@ -21,11 +35,11 @@ $(COSIM): rtl/fumsine_cal.sv rtl/fumsine_cal_cosim.sv
 	mv build/cosim/.so $@
 
 # main job: typical 20 MHz run and its plot
-sine20: $(COSIM)
+sine20: setup $(COSIM)
 	signoff sim signoff/fumsine.toml sine20 --corner tt --samples 0 --out build/signoff/main
 	tclsh doc/plots/sine20.tcl build/signoff/main/spec/sine20/tt doc/sine20_tt.png "make, signoff sim sine20 --corner tt"
 
-test: $(COSIM) test-cases test-logic signoff
+test: setup $(COSIM) test-cases test-logic signoff
 
 test-cases:
 	tclsh tests/run_cases.tcl

@@ -5,7 +5,7 @@ xnr1 nr iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 xnr2 iref vcn nr vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the array's nfet cascodes
 
 * master sink
-xnm1 nm iref vss vss sky130_fd_pr__nfet_01v8 w=3.98 l=4 ad=1.15 as=1.15 pd=8.54 ps=8.54 $ 0.995 of xnr1, which centres the span on the need
+xnm1 nm iref vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=4 ad=1.166 as=1.166 pd=8.62 ps=8.62 $ 1.005 of xnr1, which centres the span on the need
 xnm2 vgp vcn nm vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnr2
 
 * Cascode gate lines. Both are fed forward from the iref pin through
