@@ -60,10 +60,19 @@ while side < 2
     op
     set point = $curplot
     let value = v(vdda) - v(outn)
+    if ( value eq value )
+    else
+      echo "need: error: no operating point at code $&probe"
+      quit 1
+    end
     setplot $results
     let drop_at[probe] = {$point}.value
     destroy $point
     let tried[probe] = 1
+    if drop_at[probe] <= 0
+      echo "need: error: no drop at code $&probe"
+      quit 1
+    end
 
     let next = -1
     if probe eq 0
