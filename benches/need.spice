@@ -26,8 +26,8 @@ xoh 0 0 0 vccd vccd half sky130_fd_sc_hd__buf_2
 xoo vccd 0 0 vccd vccd bias_on sky130_fd_sc_hd__buf_2
 
 * counter in reset: every tap to outn
-xbias vdda 0 iref ix trim5 trim4 trim3 trim2 trim1 trim0 half bias_on fumsine_bias
-xarray vdda 0 ix outp outn 0 0 0 0 0 0 0 0 vccd vccd vccd vccd vccd vccd vccd vccd fumsine_array
+xbias vdda 0 iref ix vcn vcp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on fumsine_bias
+xarray vdda 0 ix vcn vcp outp outn 0 0 0 0 0 0 0 0 vccd vccd vccd vccd vccd vccd vccd vccd fumsine_array
 xloads vdda outp outn 0 fumsine_loads
 cloadp outp 0 1p
 cloadn outn 0 1p

@@ -27,6 +27,29 @@ Closed loop too slow for the search
    each bit (45 clocks from a trim change to the sampling edge, 141 ns at
    20 MHz), so calibration takes 1.2 us at 20 MHz.
 
+Tap total over ix moved 12 % with corner
+   Measured at code 32 with the bias, array and loads at DC, the tap
+   total over ix was 5.09 at ss_cold and 5.69 at ff_hot (5.41 at tt), and
+   the total over iref moved by 16 %. Every unit's drain followed its row,
+   tail or line node, which sat between 0.62 V (rows at ss_cold) and
+   1.23 V (rows at ff_hot) against line voltages of 0.64 to 0.88 V, and
+   the closed loop multiplied the error about twofold. Every line, row and
+   tail node now has one cascode, on vcn for the nfets and vcp for the
+   pfets, sized by finger count to the node's current so that every unit's
+   drain sits at the same voltage as its line diode's. The tap total over
+   ix now moves between 5.30 and 5.35 over the corners and crossings
+   (1.0 %).
+
+Diode-side pfet cascodes out of room at ff_hot
+   With 8/1 pfet cascodes the return mirrors still gained 0.6 % at
+   fs_hot_rh (fs, 1.98 V, 85 C). There the pfet units need only 0.57 V of
+   gate drive, so the diode-side cascode had 0.17 V across it against
+   0.86 V on the output side, and its shifted gate drive moved the units'
+   drains by 23 mV. A 12/1.5 finger and a vcp generator of 1/1.5 (units'
+   drains 0.38 to 0.52 V below vdda) halve the error. A 16/2 finger did
+   better still, but its gate area slowed the start at enable past the
+   300 ns of cg_settle_enable at ff_hot (524 ns).
+
 Multi-finger devices in direct ngspice runs
    Run without the kit's spinit (ngbehavior=hsa), nfet_01v8 devices with
    nf of 4 or 5 stop at ss_cold with a negative pclm. signoff sets hsa, and
@@ -50,6 +73,60 @@ Up span below 20 %
    The fixed leg has 108 units (span 31/140 up and 32/140 down), and the
    master diode 55 units to keep the mid-code current in the middle of the
    search's need. The trim bench gives 20.57 % at ff_hot, the worst corner.
+
+Cascoded legs out of headroom at ss_cold
+   With standard pfet drain switches passing into the 0.85 V ix line, ixi
+   sat at 1.18 V at ss_cold, 0.44 V below vdda, which left the cascoded
+   legs in triode. The drain and output switches are pfet_01v8_lvt
+   (0.35 um), which puts ixi near 0.9 V.
+
+Trim steps over 1 % with 1/10 lvt legs
+   The lvt legs needed for headroom have nearly twice the threshold
+   mismatch of standard pfets, and 1/10 fingers near threshold gave a unit
+   sigma near 3 %. Eight mismatch samples of the trim bench at tt reached
+   a worst step of 1.03 %, at a major carry. The legs are 1/20 fingers in
+   strong inversion, which gave 0.963 to 0.993 % over the same eight
+   samples (sigma 0.01 %).
+
+Master diode cascode in triode
+   Cascodes of 0.42/6 on vcp held the legs' drains 0.45 V below vdda, more
+   than the strong-inversion units need, and left the master diode's own
+   cascode 0.07 V at ff_hot. The master and the legs then differed by
+   1 %. Cascodes of 0.42/1 hold the drains 0.29 to 0.45 V below vdda, and
+   master and legs agree within 0.2 % over the corners.
+
+Enable kicks vcn and vcp
+   The array carries no current while en is low, so at enable every
+   cascode of the array starts at once and its gate charge pulled vcp down
+   by 0.23 V and vcn up by 0.18 V. The generators, 10 uA each, took
+   600 ns to recover at tt (cg_step settle_en_ns 629 ns against 300 ns).
+   MIM capacitors of 5 pF on vcn (to vss) and vcp (to vdda) bring
+   settle_en_ns to 126 to 187 ns over the corners (cg_step, schematic).
+   Larger capacitors of 10 and 16 pF slowed the recovery again (291 and
+   314 ns at tt).
+
+Trim span against the need
+   The need, the code at which the full-scale drop equals 201.3 mV, was
+   measured by the need bench over the crossed corners with iref at 9.5
+   and 10.5 uA. It spans a current ratio of about 1.60: 1.421 from the
+   load over its res corner and -40 to 85 C, 1.105 from iref, and 1.6 %
+   from the mirrors and the 10 Mohm source of iref. The trim can cover at
+   most 1.59 with its codes 1 to 62 and every step under 1 %, because the
+   step at code 0 is one unit over the fixed leg (0.97 % with 103 units)
+   and eight mismatch samples already reach 0.993 %. Three attempts were
+   made, each recorded above: the cascodes (mirror spread over the three
+   corners from 16 % to 2.2 %), legs in strong inversion with their own
+   cascode density (2.35 % over six crossings), and the vcp generator with
+   longer array cascodes (1.63 %). The master sink copies iref at 1.005,
+   which centres the span on the need: the need then lies between codes
+   0.46 (fs, 1.98 V, 85 C, res high, iref 10.5 uA) and 62.55 (ss,
+   1.62 V, -40 C, res low, iref 9.5 uA), half a code outside 1 to 62 at
+   each end. Both lie inside 0 to 63, so the search still ends on the
+   code below the need and the half-LSB leg rounds it, which leaves an
+   amplitude error within half an LSB (0.35 %) at the worst crossing. At
+   the low end the held code is 0 and the last decision, taken at code 1,
+   asked for less, so sat rises although the amplitude is right. The
+   crossings rows stay listed in signoff/pending with these figures.
 
 Drive
 -----

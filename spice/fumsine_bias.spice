@@ -26,26 +26,29 @@ xcvcp vcp vdda sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ same for vcp
 * room. Each cascode finger is 0.42/1 on vcp, four times the density of
 * the array's pfet cascodes, so that the legs' drains sit 0.36 to 0.45 V
 * below vdda and the master diode's cascode stays saturated at ff_hot.
-* Legs are counted in fingers, never in width.
-xpm1 pm vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=52 l=20 nf=52 ad=7.54 as=7.83 pd=67.08 ps=69.66
-xpm2 vgp vcp pm vdda sky130_fd_pr__pfet_01v8_lvt w=21.84 l=1 nf=52 ad=3.1668 as=3.2886 pd=36.92 ps=38.34
+* Legs are counted in fingers, never in width, and each is one device of
+* 1 um fingers with m and mult equal to its count: the kit scales its
+* corner threshold shift with the total w of a device, which made the 1 um
+* LSB leg 3 % larger than a unit of the 103 um fixed leg at fs.
+xpm1 pm vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=52 m=52
+xpm2 vgp vcp pm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=52 m=52
 
 * fixed leg, 103 fingers: the step at code 0 is 0.97 %, and codes 0 to 63
 * span a ratio of 1.61
-xpf1 pf vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=103 l=20 nf=103 ad=15.08 as=15.08 pd=134.16 ps=134.16
-xpf2 ixi vcp pf vdda sky130_fd_pr__pfet_01v8_lvt w=43.26 l=1 nf=103 ad=6.3336 as=6.3336 pd=73.84 ps=73.84
+xpf1 pf vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=103 m=103
+xpf2 ixi vcp pf vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=103 m=103
 
 * binary legs, 1 to 32 units
-xp51 p5 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=20 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
-xp52 d5 vcp p5 vdda sky130_fd_pr__pfet_01v8_lvt w=13.44 l=1 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
-xp41 p4 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
-xp42 d4 vcp p4 vdda sky130_fd_pr__pfet_01v8_lvt w=6.72 l=1 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
-xp31 p3 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=20 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-xp32 d3 vcp p3 vdda sky130_fd_pr__pfet_01v8_lvt w=3.36 l=1 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
-xp21 p2 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=20 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xp22 d2 vcp p2 vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
-xp11 p1 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xp12 d1 vcp p1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xp51 p5 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xp52 d5 vcp p5 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
+xp41 p4 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+xp42 d4 vcp p4 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+xp31 p3 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+xp32 d3 vcp p3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
+xp21 p2 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+xp22 d2 vcp p2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xp11 p1 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+xp12 d1 vcp p1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
 xp01 p0 vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp02 d0 vcp p0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
