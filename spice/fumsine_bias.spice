@@ -23,9 +23,9 @@ xcvcp vcp vdda sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ same for vcp
 * sigma), long enough to sit in strong inversion: 1/10 fingers near
 * threshold gave 3 % and trim steps over 1 % at the major carries. lvt
 * keeps vgp above 0.6 V at ss_cold, where the master sink's cascode needs
-* room. Each cascode finger is 0.42/1 on vcp, four times the density of
-* the array's pfet cascodes, so that the legs' drains sit 0.36 to 0.45 V
-* below vdda and the master diode's cascode stays saturated at ff_hot.
+* room. Each cascode is 0.42/1 a finger on vcp, which holds the legs'
+* drains 0.41 to 0.63 V below vdda and leaves the master diode's own
+* cascode 0.14 V at ff_hot, enough for it to stay saturated.
 * Legs are counted in fingers, never in width, and each is one device of
 * 1 um fingers with m and mult equal to its count: the kit scales its
 * corner threshold shift with the total w of a device, which made the 1 um
