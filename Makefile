@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/fumsine_cal_cosim.so
 
-.PHONY: all cosim sine20 test test-cases test-logic signoff clean
+.PHONY: all cosim sine20 layout test test-cases test-logic signoff clean
 
 all: sine20
 
@@ -24,6 +24,16 @@ $(COSIM): rtl/fumsine_cal.sv rtl/fumsine_cal_cosim.sv
 sine20: $(COSIM)
 	signoff sim signoff/fumsine.toml sine20 --corner tt --samples 0 --out build/signoff/main
 	tclsh doc/plots/sine20.tcl build/signoff/main/spec/sine20/tt doc/sine20_tt.png "make, signoff sim sine20 --corner tt"
+
+# drawn array, from the kit's device generators
+layout: build/layout/fumsine_array.gds
+
+build/layout/fumsine_array.gds: layout/fumsine_array.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(abspath layout/fumsine_array.tcl) < /dev/null > magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 test: $(COSIM) test-cases test-logic signoff
 

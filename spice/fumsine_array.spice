@@ -206,26 +206,4 @@ xcp_r2 r2 vcp r2p vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=3 ad=4.64 as=4.64
 xcp_g3 g3 vcp g3p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcp_r3 r3 vcp r3p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* wire load estimates: gate lines run across the unit array, tails and
-* outputs across the switch row
-cw_ix ix vss 30f
-cw_g0 g0 vss 40f
-cw_g1 g1 vss 40f
-cw_g2 g2 vss 30f
-cw_g3 g3 vss 20f
-cw_r0 r0 vss 15f
-cw_r1 r1 vss 15f
-cw_r2 r2 vss 10f
-cw_r3 r3 vss 10f
-cw_t0 t0 vss 10f
-cw_t1 t1 vss 10f
-cw_t2 t2 vss 10f
-cw_t3 t3 vss 10f
-cw_t4 t4 vss 10f
-cw_t5 t5 vss 10f
-cw_t6 t6 vss 10f
-cw_t7 t7 vss 10f
-cw_outp outp vss 40f
-cw_outn outn vss 40f
-
 .ends fumsine_array
