@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/fumsine_cal_cosim.so
 
-.PHONY: all cosim sine20 layout test test-cases test-logic signoff clean
+.PHONY: all cosim sine20 layout array-plot test test-cases test-logic signoff clean
 
 all: sine20
 
@@ -34,6 +34,11 @@ build/layout/fumsine_array.gds: layout/fumsine_array.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    $(abspath layout/fumsine_array.tcl) < /dev/null > magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# picture of the drawn array for the docs
+array-plot: layout
+	klayout -zz -r doc/plots/array_layout.py -rd gds=build/layout/fumsine_array.gds \
+	    -rd png=doc/array_layout.png -rd run="make array-plot, commit $$(git rev-parse --short HEAD)"
 
 test: $(COSIM) test-cases test-logic signoff
 
@@ -67,7 +72,7 @@ test-logic:
 	test -x build/logic/verilator/Vfumsine_cal_tb && build/logic/verilator/Vfumsine_cal_tb || status=1; \
 	exit $$status
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -11,8 +11,10 @@ reported apart from SFDR.
 
 Every figure in this document comes from the schematic netlist, with
 junction areas and estimated wire loads, simulated in ngspice by the sign-off
-run named in each table. No part of the IP is drawn yet, so there is no
-extracted figure and no area.
+run named in each table. Only the array (coefficient generator and tap
+switches) is drawn so far, and its extracted figures are in the array
+layout notes (Array layout); the whole-circuit figures here still use its
+schematic.
 
 Pins
 ----
@@ -200,7 +202,8 @@ The supply current covers every transistor of the IP, but the calibration
 logic is co-simulated from its RTL, so its own flops draw no current in the
 run; its kit input and output buffers do. The logic has 28 flops.
 
-Area is not given: no block is drawn yet.
+The drawn array is 83.2 by 158.4 um (13 189 um²). The other blocks are
+not drawn yet, so the area of the IP is not given.
 
 .. image:: sine20_tt.png
 

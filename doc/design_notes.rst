@@ -27,6 +27,16 @@ Closed loop too slow for the search
    each bit (45 clocks from a trim change to the sampling edge, 141 ns at
    20 MHz), so calibration takes 1.2 us at 20 MHz.
 
+Gate straps coupled to the outputs
+   The first drawn switch row joined each gate's bottom contacts with an
+   m1 strap, which ran 0.15 um under the ends of the output stripes: the
+   extracted coupling of p3 to outp was 0.154 fF. An m2 strap over the
+   contacts was worse (0.172 fF, and 0.069 fF from n0 to outp), because it
+   ran parallel to the m2 output tracks. The fingers of a gate are now
+   joined in poly below their contacts and one contact takes the port,
+   which gives 0.106 fF for p3 to outp and at most 0.014 fF between a gate
+   and the other output (array layout extraction).
+
 Multi-finger devices in direct ngspice runs
    Run without the kit's spinit (ngbehavior=hsa), nfet_01v8 devices with
    nf of 4 or 5 stop at ss_cold with a negative pclm. signoff sets hsa, and

@@ -82,8 +82,10 @@ states plainly that nothing covers it yet.
      - minor
      - Switch width follows the tap current in 1 um fingers, and dummy
        fingers with source and drain at vss give every gate five fingers.
-     - sfdr_20mhz on the schematic. The extracted array and its coupling
-       report are not built yet.
+     - sfdr_20mhz on the schematic; array_tone_sfdr on the extracted array
+       alone, and the coupling table of the array layout notes (at most
+       0.106 fF for a gate). The extracted array in the whole circuit is
+       not run yet.
    * - DR9
      - In dfrbp, Q_N is one inverter later than Q, a duty error of 8 to
        15 ps.

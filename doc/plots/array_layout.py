@@ -25,4 +25,4 @@ caption.outline = pya.Annotation.OutlineDiag
 view.insert_annotation(caption)
 
 view.zoom_box(pya.DBox(box.left - 4, box.bottom - 10, box.right + 4, box.top + 4))
-view.save_image(png, 900, int(900 * (box.height() + 14) / (box.width() + 8)))
+view.save_image(png, 700, int(700 * (box.height() + 14) / (box.width() + 8)))
