@@ -6,8 +6,8 @@ vvdda vdda 0 {vdd}
 vvccd vccd 0 {vccd}
 vbench bench 0 {vdd}
 
-* master current and the two cascode lines, each a copy of the bias's
-* generator fed from the bench
+* master current, and the cascode lines from copies of the bias's
+* generators
 iix bench ix 25.5u
 rix bench ix 10meg
 incn bench vcn 10u
@@ -81,13 +81,15 @@ cloadn outn 0 1p
 set num_threads=1
 save v(outp) v(outn)
 
-* tstep is 1/64 of a clock, so the period is a whole number of steps;
-* the last of four periods is measured
-tran 48.828125p 200n 0 200p
+* tstep is 1/64 of a clock, so the period is a whole number of steps,
+* and the last of three periods is measured. No step is longer than
+* tstep: with steps up to 200 ps the SFDR of the settled tone moved by up
+* to 6 dB from one period to the next.
+tran 48.828125p 150n 0 48.828125p
 
 let spectrum_signal = v(outp) - v(outn)
 let spectrum_fund = 20e6
-let spectrum_end = 200n
+let spectrum_end = 150n
 source $ROOT/meas/spectrum.ctl
 
 let fund_mvpp = spectrum_fund_mvpp
