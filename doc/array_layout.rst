@@ -53,9 +53,10 @@ diode and output units of a line sit in the same rows. Dummies have gate,
 drain and source on their rail and are dropped by LVS.
 
 Routing runs on fixed tracks with no router. A vertical m1 stub takes every
-drain, source and gate contact to its net's m2 track in the channel beside
-its row, and vertical m3 spines at the sides of the arrays join the tracks
-of one net in different channels. Two stubs that land within 0.6 um of
+gate contact, unit drain and cascode stripe to its net's m2 track in the
+channel beside its row, and unit sources run down to their rail. Vertical
+m3 spines at the sides of the arrays join the tracks of one net in
+different channels. Two stubs that land within 0.6 um of
 each other on one track share a via.
 
 Ports
@@ -89,7 +90,7 @@ Ports
 Sign-off
 --------
 
-``signoff run signoff/fumsine_array.toml`` on commit 475d91c ended SIGNOFF
+``signoff run signoff/fumsine_array.toml`` on commit d55731d ended SIGNOFF
 PASS: no violation in the kit's KLayout deck or in Magic's full rules, and
 LVS matched 154 devices and 23 ports. The extracted netlist holds 1366 fF
 of wiring capacitance. The array_tone bench drives the extracted array
@@ -97,7 +98,7 @@ alone: its 16 gates in the Johnson sequence at 320 MHz through kit
 inverters, ix at 25.5 uA, vcn and vcp from copies of the bias's generators,
 and its outputs into the two loads and 1 pF a side. The bench has no
 calibration, so the fundamental follows the load resistance over corners.
-SFDR counts H2 to H13 over the last of four periods.
+SFDR counts H2 to H13 over the last of three periods.
 
 .. list-table::
    :header-rows: 1
@@ -109,29 +110,39 @@ SFDR counts H2 to H13 over the last of four periods.
      - Unit
    * - SFDR, H2 to H13 (at least 55)
      - 69.1
-     - 70.2
-     - 69.1
+     - 67.4
+     - 68.6
      - dBc
    * - Fundamental, peak-to-peak differential
      - 397.6
-     - 435.9
+     - 436.0
      - 354.9
      - mV
+   * - H2
+     - -74.3
+     - -73.6
+     - -73.9
+     - dBc
    * - H3
-     - -69.6
-     - -72.9
-     - -69.8
+     - -69.1
+     - -77.3
+     - -68.6
      - dBc
    * - H15 / H17
-     - -33.0 / -35.2
-     - -33.9 / -36.0
-     - -32.1 / -34.1
+     - -33.0 / -35.1
+     - -33.7 / -35.8
+     - -32.1 / -34.2
      - dBc
 
+The spurs sit near -70 dBc, close to the simulator's own error, so the
+configuration runs at reltol 1e-5 and the bench takes no step longer than
+its output step. At reltol 1e-4 the SFDR at tt read 65.6 dBc, and with
+steps up to 200 ps it moved by up to 6 dB from one period to the next.
 The same bench on the schematic, which no longer carries wire-load
-estimates, gave 67.8 dBc at tt. One array_tone run
-takes 18 s of one core, and the whole sign-off run took 116 s of CPU
-(75 s with ``-j 2``).
+estimates, gave 69.5 dBc at tt with H2 below -120 dBc, so the layout adds
+H2 near -74 dBc and leaves the odd harmonics where they were. One
+array_tone run takes about 60 s of one core, and the whole sign-off run
+took 338 s of CPU (4 min 26 s with ``-j 2`` on a shared machine).
 
 Parasitics
 ----------
