@@ -1,5 +1,5 @@
 Design notes
-============
+=====
 
 Each failure met while designing, with its cause and its fix. Figures come
 from schematic runs of the benches named, unless stated otherwise.
@@ -49,6 +49,16 @@ Diode-side pfet cascodes out of room at ff_hot
    drains 0.38 to 0.52 V below vdda) halve the error. A 16/2 finger did
    better still, but its gate area slowed the start at enable past the
    300 ns of cg_settle_enable at ff_hot (524 ns).
+
+Gate straps coupled to the outputs
+   The first drawn switch row joined each gate's bottom contacts with an
+   m1 strap, which ran 0.15 um under the ends of the output stripes: the
+   extracted coupling of p3 to outp was 0.154 fF. An m2 strap over the
+   contacts was worse (0.172 fF, and 0.069 fF from n0 to outp), because it
+   ran parallel to the m2 output tracks. The fingers of a gate are now
+   joined in poly below their contacts and one contact takes the port,
+   which gives 0.106 fF for p3 to outp and at most 0.014 fF between a gate
+   and the other output (array layout extraction).
 
 Multi-finger devices in direct ngspice runs
    Run without the kit's spinit (ngbehavior=hsa), nfet_01v8 devices with
