@@ -15,7 +15,7 @@ rcn bench vcn 10meg
 xncn vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ipcp vcp 0 10u
 rcp vcp 0 10meg
-xpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Johnson phases: tap k high for half of each period from k clocks after
 * the first edge, every tap on outn before it. Each gate is driven by a

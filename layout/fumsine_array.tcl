@@ -2,7 +2,7 @@
 set unit_n    {w 1.5 l 3}
 set unit_p    {w 3 l 2.5}
 set cascode_n {w 4 l 1}
-set cascode_p {w 8 l 1}
+set cascode_p {w 12 l 1.5}
 set switch    {w 1 l 0.15}
 
 # fingers: cascodes one for each 5 uA, switches by tap weight
