@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work from the requirements and the
 plan alone, and a second set of cases came from a later reading of the plan
-and the specification. No circuit was simulated in either review. Each
+and the specification. No circuit was simulated in either review. The first
+whole circuit was then reviewed from its netlists, waveforms and spectra
+and from runs of sine20 outside CI, at tt and at crossings of the
+specification's ranges; its findings carry the IDs F1 to F5. Each
 finding below was checked against the plan, and the plan or the design was
 fixed. The last column names the test or run that covers the finding, or
 states plainly that nothing covers it yet.
@@ -100,7 +103,7 @@ states plainly that nothing covers it yet.
      - Calibration is shortened by keeping the bias alive. ngspice cuts
        trtol to 1 once XSPICE devices are present; xtrtol=7 restores the
        default.
-     - The README records the CPU time of sine20 and the CI wall time.
+     - Reopened as F1 after the first CI run took 88 minutes.
    * - R1
      - The trim span ignored the +-5 % iref window: with 9.5 uA at ff_hot
        the plan's search needed +20.8 % against +21.1 % available, so a
@@ -131,3 +134,48 @@ states plainly that nothing covers it yet.
        systematic offset.
      - comparator_offset (30 samples, sigma); offset measurement tests in
        tests/cases.
+   * - F1
+     - sine20 at tt took 453 s of CPU with ten runs in parallel and the
+       other corners up to 730 s, so the 27 whole-circuit runs came to about
+       250 core-minutes and CI to 88 minutes on 8 cores. On a machine with
+       two cores CI would pass its 120 minute limit.
+     - serious
+     - A kit clock gate (dlclkp) holds the counter's and gate drivers'
+       clock while run is low. Simulator settings were compared side by
+       side on the held codes and figures (doc/design_notes.rst).
+     - .ci/run prints the CPU of make test and of each bench's ngspice
+       runs; the README records sine20's CPU before and after.
+   * - F2
+     - The trim did not cover the load over temperature and iref: at
+       crossings of the specification's ranges the search ended at code 0
+       (ff, 1.98 V, 85 C, passives high) and at 63 (ss, 1.62 V, -40 C,
+       passives low, 376.3 mV at 20 MHz). The mirrors alone moved the tap
+       total over iref by 16 % between ss_cold and ff_hot.
+     - serious
+     - Cascodes on every node of the array and the bias, legs in strong
+       inversion, a fixed leg of 103 units and the span centred on the need
+       over the crossings. The need still lies half a code outside 1 to 62
+       at the two extreme crossings after three recorded attempts.
+     - signoff/fumsine_crossings.toml (need_iref_low, need_iref_high,
+       trim_step at 11 crossed corners); trim_step_mismatch (8 samples).
+   * - F3
+     - The supply current leaves out the calibration logic, which draws
+       nothing under d_cosim.
+     - minor
+     - The README and the datasheet say so beside the figure. The flow's
+       power estimate is to be added with the logic's flow.
+     - Not covered yet: the flow is not built (signoff/pending).
+   * - F4
+     - The plan gave two steps per bit (19 steps, 0.95 us), while the
+       logic needs three from the settling bench (24 steps, 1.2 us).
+     - minor
+     - The plan and the datasheet give three steps per bit.
+     - calibration_time.
+   * - F5
+     - On a fresh clone with an empty HOME, make ran sine20 and then failed
+       at the plot, because only .ci/run installed gnuplot.
+     - minor
+     - make setup installs the distribution packages, and both README
+       commands depend on it.
+     - .ci/run calls make setup; the README commands on a fresh clone.
+
