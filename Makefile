@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/fumsine_cal_cosim.so
 
-.PHONY: all setup cosim sine20 layout array-plot test test-cases test-logic signoff clean
+.PHONY: all setup cosim sine20 layout extract array-plot test test-cases test-logic signoff clean
 
 all: sine20
 
@@ -35,7 +35,7 @@ $(COSIM): rtl/fumsine_cal.sv rtl/fumsine_cal_cosim.sv
 	mv build/cosim/.so $@
 
 # main job: typical 20 MHz run and its plot
-sine20: setup $(COSIM)
+sine20: setup $(COSIM) extract
 	signoff sim signoff/fumsine.toml sine20 --corner tt --samples 0 --out build/signoff/main
 	tclsh doc/plots/sine20.tcl build/signoff/main/spec/sine20/tt doc/sine20_tt.png "make, signoff sim sine20 --corner tt"
 
@@ -49,6 +49,13 @@ build/layout/fumsine_array.gds: layout/fumsine_array.tcl
 	    $(abspath layout/fumsine_array.tcl) < /dev/null > magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+# the array as the whole-circuit benches simulate it
+extract: build/extracted/fumsine_array_sim.spice
+
+build/extracted/fumsine_array_sim.spice: build/layout/fumsine_array.gds layout/reduce.tcl
+	signoff extract signoff/fumsine_array.toml fumsine_array
+	tclsh layout/reduce.tcl build/extracted/fumsine_array.spice $@ 3 2.5
+
 # picture of the drawn array for the docs
 array-plot: layout
 	klayout -zz -r doc/plots/array_layout.py -rd gds=build/layout/fumsine_array.gds \
@@ -58,6 +65,7 @@ test: setup $(COSIM) test-cases test-logic signoff
 
 test-cases:
 	tclsh tests/run_cases.tcl
+	tclsh tests/run_reduce.tcl
 
 # calibration logic benches: Icarus at several step counts, then the
 # default logic under Verilator with the co-simulation's flags
@@ -86,7 +94,7 @@ test-logic:
 	test -x build/logic/verilator/Vfumsine_cal_tb && build/logic/verilator/Vfumsine_cal_tb || status=1; \
 	exit $$status
 
-signoff: $(COSIM) layout
+signoff: $(COSIM) layout extract
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

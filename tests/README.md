@@ -19,6 +19,20 @@ is listed in tests/misses with its reason, it is reported as a miss and
 does not fail the run. A listed case that passes fails the run until it is
 taken off the list.
 
+## Extraction reduction
+
+layout/reduce.tcl, which merges the fingers of Magic's extraction of the
+array for the whole-circuit benches, has cases in tests/cases/reduce_*.net,
+run by `tclsh tests/run_reduce.tcl` (part of `make test`). Each case is a
+netlist whose comment lines state what the output must hold:
+
+| Line | Meaning |
+|---|---|
+| `* expect devices N` | the output has N devices |
+| `* expect line REGEX` | some output line matches |
+| `* expect absent REGEX` | no output line matches |
+| `* expect-fail TEXT` | the script exits non-zero and prints TEXT |
+
 ## Logic benches
 
 tests/logic holds the self-checking Icarus bench of the calibration logic
