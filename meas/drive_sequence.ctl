@@ -1,7 +1,7 @@
 *ng_script
 
 * inputs
-foreach name drive_vccd drive_tclk drive_first drive_states
+foreach name drive_vccd drive_tclk drive_first drive_states drive_hold_from
   if ( $name eq $name )
     if ( length($name) ne 1 )
       echo "drive_sequence: error: $name must be a single value"
@@ -38,13 +38,35 @@ if ( (drive_start lt time[0]) or (drive_stop gt time[length(time) - 1]) )
   quit 1
 end
 
+* held reset state
+* Every gate must stay at its reset level from drive_hold_from until the reset sample,
+* and a gate that leaves it makes the reset state wrong.
+if ( (drive_hold_from lt time[0]) or (drive_hold_from ge drive_start) )
+  echo "drive_sequence: error: the hold window must end at the reset sample"
+  quit 1
+end
+let drive_hold_wrong = 0
+foreach tap 0 1 2 3 4 5 6 7
+  unlet drive_hold_p drive_hold_n
+  meas tran drive_hold_p max v(p$tap) from=$&drive_hold_from to=$&drive_start > /dev/null
+  meas tran drive_hold_n min v(n$tap) from=$&drive_hold_from to=$&drive_start > /dev/null
+  if ( (drive_hold_p eq drive_hold_p) and (drive_hold_n eq drive_hold_n) )
+  else
+    echo "drive_sequence: error: no hold level of tap $tap"
+    quit 1
+  end
+  if ( (drive_hold_p ge 0.2 * drive_vccd) or (drive_hold_n le 0.8 * drive_vccd) )
+    let drive_hold_wrong = 1
+  end
+end
+
 * one sample per state, the reset state first
 let sequence_errors = 0
 let drive_state = 0
 while drive_state le drive_states
   let drive_at = drive_start + drive_state * drive_tclk
   let drive_phase = drive_state % 16
-  let drive_wrong = 0
+  let drive_wrong = (drive_state eq 0) and drive_hold_wrong
   foreach tap 0 1 2 3 4 5 6 7
     let drive_high = ((drive_phase le 8) and ($tap lt drive_phase)) or ((drive_phase gt 8) and ($tap ge drive_phase - 8))
     unlet drive_p drive_n

@@ -1,39 +1,47 @@
 .subckt fumsine_drive clk run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss
 
+* clock gate
+* While run is low gclk stays low, so clkp stays low and every tap latch stays open
+* to its flop, which is held in reset. The gate's latch follows run only while clk is
+* low, so the first gated pulse is always a whole high phase.
+xgate clk run vss vss vccd vccd gclk sky130_fd_sc_hd__dlclkp_1 $ drives only the clock buffer
+
 * clock buffers
 * clkn clocks the tap pull-downs and clkp the pull-ups and the counter. clkp comes one
 * inverter after clkn, so the counter switches only after every tap is closed, and at
 * the falling edge each tap pulls one node down just before it pulls the other up.
-xclkbuf clk vss vss vccd vccd clkb sky130_fd_sc_hd__clkbuf_2
+xclkbuf gclk vss vss vccd vccd clkb sky130_fd_sc_hd__clkbuf_2
 xmpcn clkn clkb vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clkn rising times every tap, about 80 fF
 xmncn clkn clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feet off before clkp rises
 xmpcp clkp clkn vccd vccd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 100 fF with the flop clocks
 xmncp clkp clkn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast falling clkp keeps the overlap short
 
-* reset synchroniser
-* The counter leaves reset on a falling clock edge. A dfrbp master is reset only while
-* its clock is high, so a release in that phase would let flop 0 take its D early.
-xsync clkp vccd run vss vss vccd vccd runs sky130_fd_sc_hd__dfrtn_1
-xmprb runb runs vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
-xmnrb runb runs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
+* counter reset
+* A dfrbp master is reset only while its clock is high, so a release in a high phase
+* would let flop 0 take its D early. run comes from a flop of the logic clocked on the
+* rising edge, so it rises in a high phase, while the gate still holds clkp low. The
+* counter leaves reset with its clock low, and the first gated rising edge, more than
+* half a clock later, sets flop 0.
+xmprb runb run vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
+xmnrb runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
 
 * wire estimates
+cw_gclk gclk vss 2f
 cw_clkb clkb vss 5f
 cw_clkn clkn vss 15f
 cw_clkp clkp vss 20f
-cw_run run vss 2f
-cw_runs runs vss 10f
+cw_run run vss 12f
 cw_runb runb vss 8f
 
 * johnson counter
-xff0 clkp qn7 runs vss vss vccd vccd q0 qn0 sky130_fd_sc_hd__dfrbp_1
-xff1 clkp q0 runs vss vss vccd vccd q1 qn1 sky130_fd_sc_hd__dfrbp_1
-xff2 clkp q1 runs vss vss vccd vccd q2 qn2 sky130_fd_sc_hd__dfrbp_1
-xff3 clkp q2 runs vss vss vccd vccd q3 qn3 sky130_fd_sc_hd__dfrbp_1
-xff4 clkp q3 runs vss vss vccd vccd q4 qn4 sky130_fd_sc_hd__dfrbp_1
-xff5 clkp q4 runs vss vss vccd vccd q5 qn5 sky130_fd_sc_hd__dfrbp_1
-xff6 clkp q5 runs vss vss vccd vccd q6 qn6 sky130_fd_sc_hd__dfrbp_1
-xff7 clkp q6 runs vss vss vccd vccd q7 qn7 sky130_fd_sc_hd__dfrbp_1
+xff0 clkp qn7 run vss vss vccd vccd q0 qn0 sky130_fd_sc_hd__dfrbp_1
+xff1 clkp q0 run vss vss vccd vccd q1 qn1 sky130_fd_sc_hd__dfrbp_1
+xff2 clkp q1 run vss vss vccd vccd q2 qn2 sky130_fd_sc_hd__dfrbp_1
+xff3 clkp q2 run vss vss vccd vccd q3 qn3 sky130_fd_sc_hd__dfrbp_1
+xff4 clkp q3 run vss vss vccd vccd q4 qn4 sky130_fd_sc_hd__dfrbp_1
+xff5 clkp q4 run vss vss vccd vccd q5 qn5 sky130_fd_sc_hd__dfrbp_1
+xff6 clkp q5 run vss vss vccd vccd q6 qn6 sky130_fd_sc_hd__dfrbp_1
+xff7 clkp q6 run vss vss vccd vccd q7 qn7 sky130_fd_sc_hd__dfrbp_1
 
 * gate drivers
 * Q and Q_N of a dfrbp rise and fall through different paths, so they are only
