@@ -5,17 +5,22 @@ Whole circuit at 5 MHz: calibration from en, then the tone
 .include $ROOT/benches/common/whole_circuit.spice
 .param iref_value=10u
 
-vclk clksrc 0 pulse(0 {vccd} 0 100p 100p 6.15n 12.5n)
+* 80 MHz clock with 100 ps edges (10 to 90 %). A tanh of a sine has no
+* corners, so the simulator takes no breakpoint at every edge.
+bclk clksrc 0 v = {vccd} / 2 * (1 + tanh(43.7 * sin(2 * pi * 80e6 * time)))
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(en) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xtop.strobe) v(vdda) v(vccd) i(vdda) i(vccd)
 
-* tstep is 1/64 of a clock, so every period is a whole number of steps
-tran 195.3125p 5.5u 0 200p
+* tstep is 1/64 of a clock, so every period is a whole number of steps.
+* done rises near 4.84 us, and the run ends three periods and 5 ns later.
+* A 1 ns step limit leaves the time step to the truncation error between
+* the 6 ns clock phases.
+tran 195.3125p 5.45u 0 1n
 
 let tone_fund = 5e6
-let tone_end = 5.5u
+let tone_end = 5.45u
 let tone_strobe = v(xtop.strobe)
 set fumsine_root = $ROOT
 source $ROOT/benches/common/tone.ctl
