@@ -5,9 +5,7 @@ Whole circuit at 20 MHz with iref 10.5 uA at ss_cold, where the load is highest
 .include $ROOT/benches/common/whole_circuit.spice
 .param iref_value=10.5u
 
-* 320 MHz clock with 100 ps edges (10 to 90 %). A tanh of a sine has no
-* corners, so the simulator takes no breakpoint at every edge.
-bclk clksrc 0 v = {vccd} / 2 * (1 + tanh(10.93 * sin(2 * pi * 320e6 * time)))
+vclk clksrc 0 pulse(0 {vccd} 0 100p 100p 1.4625n 3.125n)
 
 .control
 set num_threads=1

@@ -5,17 +5,16 @@ Whole circuit calibrated at 20 MHz, then run at 5 and 1 MHz
 .include $ROOT/benches/common/whole_circuit.spice
 .param iref_value=10u
 
-* 320 MHz until 1.4 us, 80 MHz until 1.8 us, then 16 MHz, each with 100 ps
-* edges (10 to 90 %) from a tanh of a sine, which has no corners, so the
-* simulator takes no breakpoint at every edge. Each gate changes while
-* both clocks are low, and each new clock starts with its rising edge at
-* the handover.
+* 320 MHz until 1.4 us, 80 MHz until 1.8 us, then 16 MHz. Each gate
+* changes while both clocks are low, and each new clock starts with its
+* rising edge at the handover.
+vc320 c320 0 pulse(0 {vccd} 0 100p 100p 1.4625n 3.125n)
+vc80 c80 0 pulse(0 {vccd} 1.4u 100p 100p 6.15n 12.5n)
+vc16 c16 0 pulse(0 {vccd} 1.8u 100p 100p 31.15n 62.5n)
 vg320 g320 0 pwl(0 1 1.3995u 1 1.39951u 0)
 vg80 g80 0 pwl(0 0 1.3995u 0 1.39951u 1 1.799u 1 1.79901u 0)
 vg16 g16 0 pwl(0 0 1.799u 0 1.79901u 1)
-bclk clksrc 0 v = {vccd} / 2 * (v(g320) * (1 + tanh(10.93 * sin(2 * pi * 320e6 * time)))
-+ + v(g80) * (1 + tanh(43.7 * sin(2 * pi * 80e6 * (time - 1.4u))))
-+ + v(g16) * (1 + tanh(218.5 * sin(2 * pi * 16e6 * (time - 1.8u)))))
+bclk clksrc 0 v = v(c320) * v(g320) + v(c80) * v(g80) + v(c16) * v(g16)
 
 .control
 set num_threads=1

@@ -5,9 +5,7 @@ Whole circuit at 5 MHz: calibration from en, then the tone
 .include $ROOT/benches/common/whole_circuit.spice
 .param iref_value=10u
 
-* 80 MHz clock with 100 ps edges (10 to 90 %). A tanh of a sine has no
-* corners, so the simulator takes no breakpoint at every edge.
-bclk clksrc 0 v = {vccd} / 2 * (1 + tanh(43.7 * sin(2 * pi * 80e6 * time)))
+vclk clksrc 0 pulse(0 {vccd} 0 100p 100p 6.15n 12.5n)
 
 .control
 set num_threads=1
