@@ -60,6 +60,28 @@ Gate straps coupled to the outputs
    which gives 0.106 fF for p3 to outp and at most 0.014 fF between a gate
    and the other output (array layout extraction).
 
+Extracted array slower than its schematic
+   Magic's extraction of the array holds one device for every finger and
+   keeps the 70 ring dummies, 334 devices against the schematic's 154, and
+   sine20 at tt took 652 s of CPU on it against 517 s on the schematic
+   (gated drive, KLU, two runs at once). layout/reduce.tcl merges the
+   fingers of each multi-finger device back into one device with the sum
+   of their widths and junctions, drops every device with all four
+   terminals on one net, and keeps every capacitor; units stay one device
+   each. 400 ns of sine20 at tt then took 88 s of analysis against 139 s
+   on Magic's netlist, with 2793 against 2786 time points and 17095
+   against 16871 Newton iterations (both runs with the clock of the next
+   note, which was later dropped).
+
+Clock without corners moved the spectrum
+   A clock source made as the tanh of a sine, with the same 100 ps edges,
+   sets no breakpoints, and 400 ns of calibration took 2786 time points
+   against 4508 and 10 % less CPU. The switching instants were then left
+   to the truncation error, and SFDR fell from 70.6 to 58.9 dBc at ss_cold
+   and from 70.7 to 61.7 dBc with iref 10.5 uA at ss_cold, at the same
+   held codes and within 0.1 mV of fundamental (sine20 and cal_iref_high,
+   extracted array, side by side). The benches keep their pulse sources.
+
 Multi-finger devices in direct ngspice runs
    Run without the kit's spinit (ngbehavior=hsa), nfet_01v8 devices with
    nf of 4 or 5 stop at ss_cold with a negative pclm. signoff sets hsa, and

@@ -91,11 +91,12 @@ below:
 
 | Command | Does |
 |---|---|
-| `make` | Builds the calibration logic for co-simulation, runs the typical 20 MHz bench (sine20 at tt), prints its figures and writes doc/sine20_tt.png |
-| `make test` | Runs the measurement tests (tests/cases), the logic benches (tests/logic), and `signoff run` on every configuration in signoff/ |
+| `make` | Installs the distribution packages the plots need where they are missing (make setup), builds the calibration logic for co-simulation, draws and extracts the array, runs the typical 20 MHz bench (sine20 at tt), prints its figures and writes doc/sine20_tt.png |
+| `make test` | The same set-up, then the measurement and extraction tests (tests/cases), the logic benches (tests/logic), and `signoff run` on every configuration in signoff/ |
 
-CI runs .ci/run, which installs the distribution packages it uses, checks
-for the rest, calls `make test` and prints signoff/pending.
+CI runs .ci/run, which installs make where it is missing, calls make setup,
+checks for the rest of the tools, calls `make test`, prints the CPU of
+`make test` and of every bench's ngspice runs, and prints signoff/pending.
 
 `signoff` is the project's sign-off tool and must be installed. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -104,17 +105,18 @@ every unmet row and every part of the specification not built yet, each
 with its reason.
 
 Other tools used: ngspice 45 with XSPICE and d_cosim, Verilator (through
-ngspice's vlnggen script), Icarus Verilog, Yosys, Tcl, gnuplot, GNU make
-and the sky130A PDK under $PDK_ROOT.
+ngspice's vlnggen script), Icarus Verilog, Yosys, Magic, Netgen, KLayout,
+Tcl, gnuplot, GNU make and the sky130A PDK under $PDK_ROOT.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a block: drive, bias, array, loads, comp, cal (the co-simulation interface), and fumsine_top, which wires them |
+| layout/ | The Magic Tcl script that draws the array from the kit's device generators, and the script that merges its extracted fingers for the whole-circuit benches |
 | rtl/ | Calibration logic and its co-simulation wrapper |
 | benches/ | ngspice decks named by the configuration, and the common whole-circuit bench |
 | meas/ | ngspice control scripts that turn waveforms into figures |
-| signoff/ | fumsine.toml, the copy of the locked limits it includes, and pending |
-| tests/ | Known-answer cases for the measurements, logic benches, planted faults |
-| doc/ | Datasheet, design review table, design notes, plots |
+| signoff/ | fumsine.toml (the whole circuit, with the extracted array), fumsine_array.toml (the drawn array alone), fumsine_crossings.toml (the calibration's need at crossed corners), the copies of the locked limits, and pending |
+| tests/ | Known-answer cases for the measurements and the extraction script, logic benches, planted faults |
+| doc/ | Datasheet, array layout notes, design review table, design notes, plots |
