@@ -5,18 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests]
 file mkdir $work
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tests files.tcl]
 
 # known misses
 set misses [dict create]

@@ -5,12 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests reduce]
 file mkdir $work
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root tests files.tcl]
 
 proc run_reduce {source target} {
     global root
