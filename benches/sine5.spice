@@ -12,10 +12,8 @@ set num_threads=1
 save v(outp) v(outn) v(en) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xtop.strobe) v(vdda) v(vccd) i(vdda) i(vccd)
 
 * tstep is 1/64 of a clock, so every period is a whole number of steps.
-* done rises near 4.84 us, and the run ends three periods and 5 ns later.
-* A 1 ns step limit leaves the time step to the truncation error between
-* the 6 ns clock phases.
-tran 195.3125p 5.45u 0 1n
+* done rises near 4.838 us, and the run ends three periods and 12 ns later.
+tran 195.3125p 5.45u 0 200p
 
 let tone_fund = 5e6
 let tone_end = 5.45u

@@ -189,6 +189,66 @@ Charge sharing in shared clocked nodes
    The clock devices now sit next to the latch nodes, and the counter is
    clocked from the last clock phase to switch.
 
+Clock running through calibration
+   The clock buffers, the counter and the retimers switched at 320 MHz
+   through the 1.2 us of calibration, while run held the counter in reset
+   and nothing they did reached the taps. A kit clock gate
+   (sky130_fd_sc_hd__dlclkp_1) enabled by run now sits at the clock input.
+   While run is low gclk, clkb and clkp stay low, every tap latch stays
+   open to its flop in reset, and every tap sits on outn. The gate's latch
+   follows run only while clk is low, so the first gated pulse is a whole
+   high phase. The dfrtn synchroniser was removed. run comes from a flop of
+   the logic clocked on the rising edge, so it rises in a high phase while
+   the gate still holds clkp low, and the counter leaves reset with its
+   clock low. The first gated rising edge sets flop 0 at the same clock
+   edge as before. The drive bench now holds run low for ten clocks with
+   the clock running, and the sequence script counts the reset state as
+   wrong if any gate leaves its rail in that window.
+
+   .. list-table:: Drive bench with the clock gate
+      :header-rows: 1
+
+      * - Corner
+        - Duty error
+        - Tap skew
+        - Crossing
+        - Current at 320 MHz
+        - Current, run low
+      * - tt
+        - 0.47 ps
+        - 1.96 ps
+        - 63.4 %
+        - 183.1 uA
+        - 2.3 uA
+      * - ss_cold
+        - 1.72 ps
+        - 2.47 ps
+        - 71.1 %
+        - 157.0 uA
+        - 1.9 uA
+      * - ff_hot
+        - 0.15 ps
+        - 1.03 ps
+        - 60.3 %
+        - 218.9 uA
+        - 4.9 uA
+
+   Every corner gave 0 sequence errors, and the mismatch run at tt (8
+   samples) gave duty errors of 1.77 to 4.06 ps and tap skews of 2.21 to
+   4.63 ps, against 2.05 to 6.04 ps and 3.00 to 4.10 ps before the change.
+   The added cell shifts every later mismatch draw, so the samples are not
+   the same draws as before. The first gated pulse of gclk was 1556.6 ps
+   wide at ss_cold, 1562.4 ps at tt and 1564.9 ps at ff_hot, each within
+   0.1 ps of the second, and the first counter edge came 3.11, 3.00 and
+   2.95 ns after run rose (the same bench, probing gclk, clkp and run).
+   Before the change the drive drew 179.9 uA at 320 MHz at tt.
+
+   A first version placed the gate after the clock buffer and kept the
+   synchroniser on the ungated clock. The buffer and the synchroniser still
+   switched, and 300 ns of calibration (sine20 at tt, KLU) took 18633
+   Newton iterations, against 14752 with the gate at the input and no
+   synchroniser and 26220 with no gate.
+
 Comparator
 ----------
 
@@ -237,3 +297,244 @@ Whole circuit slower than budgeted
    doubled the time points. The option xtrtol=7 restores the default for
    the whole circuit. A 30 ns window then takes 3000 iterations, each
    costing about 7 ms for 673 MOSFETs.
+
+Whole-circuit CPU
+   A whole-circuit run cost 1070 to 1430 s of CPU on this machine (user
+   plus system from /usr/bin/time -v around signoff sim), well above the
+   3 minutes of one core budgeted for sine20. The clock gate, the KLU
+   solver and the shorter windows together cut sine20 at tt to 544.5 s,
+   2.28 times less than the circuit before the change (5961871) in the same
+   group of three runs. The machine is shared, and CPU time grows with its
+   load, so only runs started together compare. Each before-and-after pair
+   below was started together, with at most three runs of this project at
+   a time.
+
+   .. list-table:: Whole-circuit runs before and after
+      :header-rows: 1
+
+      * - Bench, corner
+        - Run
+        - CPU
+        - Held code
+        - Fundamental
+        - SFDR
+        - cal_us
+        - Supply
+      * - sine20, tt
+        - before
+        - 1240.7 s
+        - 26
+        - 389.24 mV
+        - 70.49 dB
+        - 1.2057
+        - 0.502 mA
+      * - sine20, tt
+        - clock gate
+        - 836.9 s
+        - 26
+        - 389.24 mV
+        - 70.12 dB
+        - 1.2058
+        - 0.507 mA
+      * - sine20, tt
+        - gate, KLU, window
+        - 544.5 s
+        - 26
+        - 389.24 mV
+        - 70.12 dB
+        - 1.2058
+        - 0.506 mA
+      * - sine20, ff_hot
+        - before
+        - 1260.6 s
+        - 35
+        - 391.16 mV
+        - 66.99 dB
+        - 1.2056
+        - 0.573 mA
+      * - sine20, ff_hot
+        - gate, KLU, window
+        - 574.5 s
+        - 35
+        - 391.16 mV
+        - 67.05 dB
+        - 1.2056
+        - 0.578 mA
+      * - sine20, ss_cold
+        - gate, KLU, window
+        - 511.9 s
+        - 24
+        - 387.46 mV
+        - 65.69 dB
+        - 1.2060
+        - 0.454 mA
+      * - cal_iref_low, ff_hot
+        - before
+        - 1156.7 s
+        - 43
+        - 392.67 mV
+        - 67.03 dB
+        - 1.2056
+        - 0.572 mA
+      * - cal_iref_low, ff_hot
+        - gate, KLU, window
+        - 553.4 s
+        - 43
+        - 392.67 mV
+        - 67.09 dB
+        - 1.2056
+        - 0.577 mA
+      * - cal_iref_high, ss_cold
+        - before
+        - 1071.8 s
+        - 18
+        - 388.01 mV
+        - 65.56 dB
+        - 1.2060
+        - 0.451 mA
+      * - cal_iref_high, ss_cold
+        - gate, KLU, window
+        - 482.2 s
+        - 18
+        - 388.03 mV
+        - 65.43 dB
+        - 1.2060
+        - 0.456 mA
+      * - sine5, tt
+        - before
+        - 1228.4 s
+        - 26
+        - 398.04 mV
+        - 79.00 dB
+        - 4.8182
+        - 0.356 mA
+      * - sine5, tt
+        - gate, KLU, window
+        - 691.5 s
+        - 26
+        - 398.04 mV
+        - 78.64 dB
+        - 4.8183
+        - 0.357 mA
+
+   .. list-table:: Flatness runs before and after
+      :header-rows: 1
+
+      * - Corner
+        - Run
+        - CPU
+        - 20 MHz
+        - 5 MHz
+        - 1 MHz
+        - Flatness
+      * - tt
+        - before
+        - 1340.7 s
+        - 389.24 mV
+        - 398.04 mV
+        - 398.65 mV
+        - 0.2075 dB
+      * - tt
+        - gate, KLU, window
+        - 624.8 s
+        - 389.24 mV
+        - 398.04 mV
+        - 398.65 mV
+        - 0.2076 dB
+      * - ss_cold
+        - before
+        - 1363.7 s
+        - 387.47 mV
+        - 398.12 mV
+        - 398.86 mV
+        - 0.2516 dB
+      * - ss_cold
+        - gate, KLU, window
+        - 614.4 s
+        - 387.46 mV
+        - 398.12 mV
+        - 398.86 mV
+        - 0.2518 dB
+
+   The two flatness runs after the change and the one at ss_cold before it
+   ran together. The one at tt before it ran in another group.
+
+   sine20 at ss_cold before the change gave code 24, 387.47 mV and
+   65.56 dB (1253.0 s, in another group). Across the five calibrations
+   of sine20 and the iref benches the held codes are the same, the
+   fundamental moved by 0.02 mV at most and the SFDR by 0.37 dB at most.
+   An earlier group with the first version of the gated drive gave
+   1260.6 s before, 722.5 s with the gate and KLU and 667.9 s with the
+   window as well.
+
+Time points set by the clock edges
+   Each clock edge of a whole-circuit bench is a pair of source
+   breakpoints. After each breakpoint ngspice cuts the step to a tenth of
+   the last one and drops to first order, and the step then grows only as
+   the truncation error allows. Over 300 ns of calibration (sine20 at tt,
+   KLU) the circuit took 5330 time points and 26220 Newton iterations with
+   the drive's clock running and 3587 and 14752 with it gated. The 37
+   points a clock that remain are set by the clock edges at the gate and
+   at the logic's input. Looser time-step settings bought little on the
+   same 300 ns (first version of the gated drive, 18633 iterations and
+   3972 points as set):
+
+   .. list-table:: Settings tried on 300 ns of calibration
+      :header-rows: 1
+
+      * - Change
+        - Newton iterations
+        - Time points
+      * - reltol 3e-4
+        - 18464 (-0.9 %)
+        - 3764
+      * - xtrtol 14
+        - 19457 (+4.4 %)
+        - 3872
+      * - maxstep 1 ns
+        - 18409 (-1.2 %)
+        - 3846
+      * - vntol 1e-5
+        - 18325 (-1.7 %)
+        - 3972
+      * - abstol 1e-10
+        - 18632 (none)
+        - 3972
+
+   None of them was kept, because the held code at tt already moved by one
+   at reltol 1e-3.
+
+Sparse 1.3 slower than KLU
+   ngspice 45 solved the whole circuit (4311 equations) with Sparse 1.3.
+   With the option klu it takes the same time points and Newton iterations
+   (3972 and 18633 in 300 ns of calibration), and the factor and solve
+   time fell from 38 s to 12 s (132 s of CPU against 93 s, three runs at
+   once). sine20 at tt (first version of the gated drive) printed the same
+   figures to the last digit with either solver, and so did the trim,
+   cg_step and comparator benches at tt. KLU is set for every bench in the [spice] options.
+
+Tone window longer than needed
+   sine20 ran 224 ns past done and measured the tone over the last 50 ns,
+   where three periods after done are enough. done rises 1.226 us after the
+   start at every corner (cal_us 1.2056 to 1.2061), so sine20 and both iref
+   benches now end at 1.38125 us, three periods and 5 ns after done, on a
+   whole number of clocks. sine5 ends at 5.45 us in place of 5.5 us, three
+   periods and 12 ns after done. The half-LSB leg turns on with done, and
+   the fundamental of sine20 at tt was 389.24 mV over both windows.
+
+   flatness gave each lower tone a whole period to settle after its clock
+   changed, 200 ns at 5 MHz and 1 us at 1 MHz, although the output settles
+   within a few time constants of the 82 MHz load pole. It now hands over
+   to 80 MHz at 1.38125 us and to 16 MHz at 1.63125 us, measures each
+   lower tone over the period that starts 50 ns or one clock after its
+   handover, and ends at 2.69375 us in place of 3.8 us. The three
+   fundamentals moved by 0.01 mV at most at tt and ss_cold.
+
+Step limit at the slower clocks
+   At 80 MHz a clock phase lasts 6 ns, and the 200 ps step limit set most
+   of the time points of sine5: 1 ns in its place cut the iterations of
+   600 ns of calibration by 35 %. The held code of sine5 at tt then moved
+   from 26 to 27 (398.04 mV to 400.85 mV). The two codes lie either side of
+   the rounding point, 0.55 mV below 400 mV, so the last decision is close
+   to the comparator's threshold. sine5 keeps 200 ps, and the change was not
+   tried on flatness.
