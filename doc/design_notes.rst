@@ -137,6 +137,18 @@ Enable kicks vcn and vcp
    Larger capacitors of 10 and 16 pF slowed the recovery again (291 and
    314 ns at tt).
 
+   With the extracted array and its 12/1.5 pfet cascodes, CI's cg_step at
+   ff_hot printed 483 ns (tt 178 ns, ss_cold 132 ns). The drop came within
+   0.2 mV in 200 ns and then crept 0.2 mV over the next 800 ns as vcn
+   recovered with a time constant near 270 ns, set by the 10 uA diodes of
+   the generators against 5 pF. Over twelve crossings (fast at both
+   supplies, sf and fs, hot and cold), 10 pF left 392 ns at fs, 1.98 V,
+   85 C; 2.5 pF and 20 uA generators left up to 552 and 398 ns. Eight
+   copies of each generator device, 80 uA a line at the density of one
+   10 uA device, gave 126 to 216 ns over the twelve crossings and 134,
+   178 and 195 ns at ss_cold, tt and ff_hot (cg_step, extracted array).
+   The lines keep their voltages; the supply rises by 140 uA.
+
 Trim span against the need
    The need, the code at which the full-scale drop equals 201.3 mV, was
    measured by the need bench over the crossed corners with iref at 9.5

@@ -11,10 +11,14 @@ xnm2 vgp vcn nm vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * Cascode gate lines. Both are fed forward from the iref pin through
 * uncascoded devices, so that no state without current exists: with vcn
 * low the iref pin rises and turns xnp on.
-xnp vcp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, copy of xnr1
-xpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ array pfet units' drains 0.38 to 0.52 V below vdda
-xpcn vcn vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xpcp
-xncn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ array nfet units' drains at 0.35 to 0.48 V
+* Each generator runs 80 uA, eight copies at the density of one 10 uA
+* device, so the lines sit where one copy puts them and recover from the
+* array's enable kick eight times faster: at 10 uA the slow tail of vcn
+* held the drop 0.1 LSB off for 480 ns at ff_hot.
+xnp vcp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 $ 80 uA, eight copies of xnr1
+xpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ array pfet units' drains 0.38 to 0.52 V below vdda
+xpcn vcn vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ copy of xpcp
+xncn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ array nfet units' drains at 0.35 to 0.48 V
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds vcn while the array's cascodes start at enable
 xcvcp vcp vdda sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ same for vcp
 
