@@ -13,7 +13,8 @@ size change is one edit there and one in the schematic.
 Floorplan
 ---------
 
-The cell is 83.2 um wide and 158.4 um high (13 189 um²). From the bottom:
+The cell is 83.2 um wide and 162.4 um high (13 522 um², from LVS in the
+CI run of commit c44e543). From the bottom:
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +91,11 @@ Ports
 Sign-off
 --------
 
-``signoff run signoff/fumsine_array.toml`` on commit d55731d ended SIGNOFF
-PASS: no violation in the kit's KLayout deck or in Magic's full rules, and
-LVS matched 154 devices and 23 ports. The extracted netlist holds 1366 fF
-of wiring capacitance. The array_tone bench drives the extracted array
+``signoff run signoff/fumsine_array.toml`` in the CI run of commit c44e543
+ended SIGNOFF PASS: no violation in the kit's KLayout deck or in Magic's
+full rules, LVS matched 154 devices and 23 ports, and the planted fault
+was caught by LVS. The extracted netlist holds 1512 fF of wiring
+capacitance. The array_tone bench drives the extracted array
 alone: its 16 gates in the Johnson sequence at 320 MHz through kit
 inverters, ix at 25.5 uA, vcn and vcp from copies of the bias's generators,
 and its outputs into the two loads and 1 pF a side. The bench has no
@@ -109,24 +111,24 @@ SFDR counts H2 to H13 over the last of three periods.
      - ff_hot
      - Unit
    * - SFDR, H2 to H13 (at least 55)
-     - 69.1
-     - 67.4
-     - 68.6
+     - 68.9
+     - 68.2
+     - 68.8
      - dBc
    * - Fundamental, peak-to-peak differential
      - 397.6
-     - 436.0
-     - 354.9
+     - 435.8
+     - 354.0
      - mV
    * - H2
-     - -74.3
-     - -73.6
-     - -73.9
+     - -75.3
+     - -77.4
+     - -76.0
      - dBc
    * - H3
-     - -69.1
-     - -77.3
-     - -68.6
+     - -68.9
+     - -74.5
+     - -68.8
      - dBc
    * - H15 / H17
      - -33.0 / -35.1
@@ -140,12 +142,15 @@ its output step. At reltol 1e-4 the SFDR at tt read 65.6 dBc, and with
 steps up to 200 ps it moved by up to 6 dB from one period to the next.
 The same bench on the schematic, which no longer carries wire-load
 estimates, gave 69.5 dBc at tt with H2 below -120 dBc, so the layout adds
-H2 near -74 dBc and leaves the odd harmonics where they were. One
-array_tone run takes about 60 s of one core, and the whole sign-off run
-took 338 s of CPU (4 min 26 s with ``-j 2`` on a shared machine).
+H2 near -74 dBc and leaves the odd harmonics where they were (that
+comparison was made on the first drawn array, with 8/1 pfet cascodes).
+The three array_tone runs of the CI run took 209 s of CPU in all.
 
 Parasitics
 ----------
+
+The tables below sum the capacitors of build/extracted/fumsine_array.spice,
+written by ``make extract`` from the layout of commit c44e543.
 
 Gate-to-output coupling of each tap, from the extracted netlist (fF). The
 budget is 0.3 fF for each gate. Much of it scales with the active fingers,
@@ -225,20 +230,20 @@ lines and 10 fF for each tail.
      - 58.9
      - 15.8
    * - g0
-     - 75.0
-     - 27.7
+     - 77.5
+     - 27.5
    * - g1
-     - 74.0
+     - 76.5
      - 24.9
    * - g2
-     - 76.9
-     - 17.5
+     - 79.3
+     - 17.4
    * - g3
-     - 58.7
-     - 15.0
+     - 60.4
+     - 14.8
    * - r0 / r1 / r2 / r3
-     - 47.8 / 45.6 / 44.5 / 21.6
-     - 2.0 / 0.8 / 0.9 / 2.0
+     - 51.8 / 48.8 / 47.0 / 23.8
+     - 1.9 / 0.8 / 0.7 / 1.4
    * - t0 / t1 / t2 / t3
      - 1.9 / 4.8 / 6.6 / 7.8
      - 0.6 / 0.8 / 1.3 / 1.1
@@ -258,11 +263,9 @@ lines and 10 fF for each tail.
 The tails that the switches toggle (t0 to t7) carry under 8 fF. The
 cascode sources of the tails (t0c to t7c) collect the long tracks of the
 unit array. The gate lines carry twice the old estimates, most of it to
-the neighbouring lines in their channels. A cg_step run at ss_cold with the
-extracted array in place of its schematic (a local configuration, not
-committed) settled within 0.1 LSB 114.6 ns after enable and 73.1 ns after
-the 32 LSB trim step, against 106.6 and 70.1 ns with the schematic
-without wire loads. The limits are 300 and 140 ns.
+the neighbouring lines in their channels. The whole-circuit configuration
+simulates this extracted array in every bench; its cg_step figures are in
+the README.
 
 Planted fault
 -------------

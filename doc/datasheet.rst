@@ -9,12 +9,12 @@ harmonic-canceling filter cancel every odd harmonic below the 15th; the
 images at the 15th and 17th harmonics are left to the output pole and are
 reported apart from SFDR.
 
-Every figure in this document comes from the schematic netlist, with
-junction areas and estimated wire loads, simulated in ngspice by the sign-off
-run named in each table. Only the array (coefficient generator and tap
-switches) is drawn so far, and its extracted figures are in the array
-layout notes (Array layout); the whole-circuit figures here still use its
-schematic.
+Every figure in this document was simulated in ngspice by the sign-off run
+named in each table. The array (coefficient generator and tap switches) is
+drawn, and every whole-circuit figure uses its extracted layout
+(capacitance only); the other blocks are not drawn yet and are simulated
+from their schematics, with junction areas and estimated wire loads. The
+array's own figures are in the array layout notes (Array layout).
 
 Pins
 ----
@@ -99,9 +99,10 @@ is out of range.
 Characteristics
 ---------------
 
-All values are from the CI run of commit a82bcfc (``signoff run
-signoff/fumsine.toml`` on a clean clone, 2026-12-19), schematic netlist,
-with 1 pF a side, iref 10 uA through 10 Mohm, and vref through 1 kohm.
+All values are from the CI run of commit c44e543 (``signoff run
+signoff/fumsine.toml`` on a clean clone, 2026-12-20), schematic netlist
+with the extracted array, with 1 pF a side, iref 10 uA through 10 Mohm,
+and vref through 1 kohm.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C),
 ff_hot (ff, 1.98 V, 85 C, low R and C), vccd equal to vdda.
 
@@ -117,37 +118,37 @@ ff_hot (ff, 1.98 V, 85 C, low R and C), vccd equal to vdda.
      - Unit
    * - Fundamental, peak-to-peak differential
      - 20 MHz (clock 320 MHz)
-     - 389.2
-     - 387.5
-     - 391.2
-     - 386.7 to 392.2
+     - 391.3
+     - 388.2
+     - 392.5
+     - 386.3 to 394.8
      - mV
    * - Fundamental, peak-to-peak differential
      - 5 MHz (clock 80 MHz)
-     - 398.0
-     - 398.1
-     - 398.1
-     - 395.4 to 399.5
+     - 400.0
+     - 398.7
+     - 399.3
+     - 394.9 to 403.5
      - mV
    * - SFDR, H2 to H13
      - 20 MHz
-     - 70.5
-     - 65.6
-     - 67.0
-     - 58.8 to 67.2
+     - 70.3
+     - 71.0
+     - 69.6
+     - 61.7 to 68.2
      - dBc
    * - SFDR, H2 to H13
      - 5 MHz
-     - 79.0
-     - 67.4
-     - 68.2
-     - 59.0 to 68.7
+     - 75.4
+     - 77.1
+     - 73.9
+     - 58.9 to 68.4
      - dBc
    * - H15 / H17 images
      - 20 MHz
-     - -33.8 / -36.0
-     - -34.5 / -36.7
-     - -32.9 / -35.0
+     - -33.7 / -35.9
+     - -34.5 / -36.6
+     - -32.8 / -34.9
      -
      - dBc
    * - H15 / H17 images
@@ -159,7 +160,7 @@ ff_hot (ff, 1.98 V, 85 C, low R and C), vccd equal to vdda.
      - dBc
    * - Flatness, 1 to 20 MHz (calibrated at 20 MHz)
      - fundamentals at 20, 5, 1 MHz
-     - 0.21
+     - 0.20
      - 0.25
      - 0.16
      -
@@ -174,39 +175,47 @@ ff_hot (ff, 1.98 V, 85 C, low R and C), vccd equal to vdda.
    * - Held trim code
      - iref 10 uA
      - 26
-     - 24
-     - 35
-     - 23 to 27
+     - 14
+     - 42
+     - 23 to 32
      -
    * - Supply current, vdda and vccd
      - 20 MHz
-     - 0.50
-     - 0.45
-     - 0.57
+     - 0.67
+     - 0.61
+     - 0.75
      -
      - mA
 
 Amplitude before and after trim. Before trim, at mid-code and with nominal
-iref, the full-scale drop across one load is 208.4 mV at tt, 211.5 mV at
-ss_cold and 196.0 mV at ff_hot (trim bench), that is +3.5 %, +5.1 % and
--2.6 % against the 201.3 mV that gives 400 mV, before the iref tolerance of
-+-5 % is added. After trim the 5 MHz fundamental is 398.0 to 398.1 mV at
-the three corners (-0.5 %) and 395.4 to 399.5 mV over the mismatch run
-(-1.2 % to -0.1 %). The search holds codes 18 to 43 over the corners with
-iref at 9.5 and 10.5 uA (cal_iref benches), well inside 0 to 63.
+iref, the full-scale drop across one load is 210.2 mV at tt, 230.8 mV at
+ss_cold and 186.7 mV at ff_hot (trim bench), that is +4.4 %, +14.7 % and
+-7.2 % against the 201.3 mV that gives 400 mV, before the iref tolerance of
++-5 % is added. After trim the 5 MHz fundamental is 398.7 to 400.0 mV at
+the three corners (-0.3 % to 0.0 %) and 394.9 to 403.5 mV over the
+mismatch run (-1.3 % to +0.9 %). The search holds codes 9 to 49 over the
+corners with iref at 9.5 and 10.5 uA (cal_iref benches). Over 11 crossings
+of process, supply, temperature and the res and cap corners the code that
+meets the reference lies from 0.43 to 62.47 (need bench,
+fumsine_crossings.toml, same run), against 1 to 62 that would keep the
+held code off both end codes. At the two extreme crossings the held code
+is therefore an end code: the search still ends within half an LSB of the
+reference, and sat may rise.
 
-The trim span is -21.5 % to +20.6 % of the mid-code drop at the worst
-corner, in steps of at most 0.88 %, and the half-LSB leg adds 0.34 %.
+The trim span is -23.6 % to +22.7 % of the mid-code drop at the worst
+corner, in steps of at most 0.970 % (0.984 % over 8 mismatch samples), and
+the half-LSB leg adds 0.36 %.
 
 The supply current covers every transistor of the IP, but the calibration
 logic is co-simulated from its RTL, so its own flops draw no current in the
 run; its kit input and output buffers do. The logic has 28 flops.
 
-The drawn array is 83.2 by 158.4 um (13 189 um²). The other blocks are
-not drawn yet, so the area of the IP is not given.
+The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml in
+the same CI run). The other blocks are not drawn yet, so the area of the IP
+is not given.
 
 .. image:: sine20_tt.png
 
 The plot shows the last two periods of outp - outn and the harmonics of the
 last period from the typical 20 MHz run of the CI run named in its title
-(schematic, tt). ``make`` writes the same plot from its own run.
+(schematic with the extracted array, tt). ``make`` writes the same plot from its own run.

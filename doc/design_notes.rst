@@ -479,6 +479,24 @@ Whole-circuit CPU
    1260.6 s before, 722.5 s with the gate and KLU and 667.9 s with the
    window as well.
 
+   The finished circuit of commit 9f30631 (cascodes, the extracted array,
+   the gated drive, KLU and the shorter windows) and the first circuit of
+   commit 5961871 were run side by side, two runs on one machine: sine20
+   at tt took 431 s of CPU against 902 s, 2.09 times less, with code 26 in
+   both, 391.24 mV against 389.24 mV and 70.33 dBc against 70.49 dBc (the
+   fundamental moved with the circuit, not with the settings). Run alone
+   on an otherwise idle machine, sine20 at tt of commit c44e543 took 440 s.
+
+   The CI run of commit c44e543 still took 426 core-minutes for make test
+   (60 minutes of wall time on 8 cores), against 200: sine5 166, sine20 96,
+   flatness 40, the comparator 46, the drive 30, the trim 20 and the iref
+   benches 17. sine5 alone is 11 runs of 5.45 us at a 200 ps step limit,
+   and its calibration takes 4.8 us of the 80 MHz clock. Each whole-circuit
+   time point evaluates every transistor of the IP, most of them static
+   during calibration, and the settings that would take
+   fewer points moved a held code (reltol 1e-3 at sine20 tt, maxstep 1 ns
+   at sine5 tt). The limit is not met.
+
 Time points set by the clock edges
    Each clock edge of a whole-circuit bench is a pair of source
    breakpoints. After each breakpoint ngspice cuts the step to a tenth of

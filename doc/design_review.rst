@@ -141,10 +141,14 @@ states plainly that nothing covers it yet.
        two cores CI would pass its 120 minute limit.
      - serious
      - A kit clock gate (dlclkp) holds the counter's and gate drivers'
-       clock while run is low. Simulator settings were compared side by
-       side on the held codes and figures (doc/design_notes.rst).
+       clock while run is low; KLU, and tone windows three periods after
+       done. Simulator settings were compared side by side on the held
+       codes and figures (doc/design_notes.rst). sine20 at tt fell from
+       902 s to 431 s of CPU side by side. Still open: the CI run of
+       commit c44e543 took 426 core-minutes of CPU against 200 (60 minutes
+       of wall time on 8 cores), 319 of them in the whole-circuit runs.
      - .ci/run prints the CPU of make test and of each bench's ngspice
-       runs; the README records sine20's CPU before and after.
+       runs; the README records both and sine20's CPU before and after.
    * - F2
      - The trim did not cover the load over temperature and iref: at
        crossings of the specification's ranges the search ended at code 0
@@ -155,7 +159,9 @@ states plainly that nothing covers it yet.
      - Cascodes on every node of the array and the bias, legs in strong
        inversion, a fixed leg of 103 units and the span centred on the need
        over the crossings. The need still lies half a code outside 1 to 62
-       at the two extreme crossings after three recorded attempts.
+       at the two extreme crossings after three recorded attempts (0.43 and
+       62.47 in the CI run of commit c44e543, schematic with the extracted
+       array).
      - signoff/fumsine_crossings.toml (need_iref_low, need_iref_high,
        trim_step at 11 crossed corners); trim_step_mismatch (8 samples).
    * - F3

@@ -69,7 +69,7 @@ foreach {index value} $levels {
 }
 close $handle
 
-set title "sine20, schematic netlist at tt: $run"
+set title "sine20 at tt: $run"
 set script [file join $dir plot.gp]
 set handle [open $script w]
 puts $handle "set terminal pngcairo size 900,420 font 'DejaVu Sans,9'

@@ -31,58 +31,99 @@ until the full-scale drop across a load equals a supply-referred reference.
                          +--+---------------+  +--------------------------+
                             | run, strobe,  |         ^ gates p[7:0], n[7:0]
                             | sample, done  |         |
-   clk --> drive: clock buffer, 8 x dfrbp Johnson counter, retimed gate drivers
+   clk --> drive: clock gate, 8 x dfrbp Johnson counter, retimed gate drivers
 ```
 
 ## Results
 
-All figures below come from the CI run of commit a82bcfc on a clean clone
-(`.ci/run`, 2026-12-19), which ended SIGNOFF OPEN: every transistor row is
-met, and the open items are the parts listed in signoff/pending. Every
-figure is from the schematic netlist with junction areas and estimated wire
-loads; no block is drawn yet. "Worst" is the worst value over the corners
-tt, ss_cold and ff_hot, or over the 8 or 30 fixed-seed mismatch samples at
-tt where the row has samples.
+All figures below come from the CI run of commit c44e543 on a clean clone
+(`.ci/run` with an empty HOME, 2026-12-20), which exited 0. fumsine.toml
+ended SIGNOFF OPEN: every transistor row is met, and its open items are the
+model, logic and flow rows listed in signoff/pending. fumsine_array.toml
+ended SIGNOFF PASS. fumsine_crossings.toml ended SIGNOFF OPEN on its two
+need rows, listed in signoff/pending as out of reach with their best
+figures.
+
+Netlist: every whole-circuit bench simulates the array (coefficient
+generator and tap switches) from its drawn layout, extracted for
+capacitance by `signoff extract` and with its fingers merged by
+layout/reduce.tcl; the other blocks (drive, bias, loads, comparator,
+calibration interface) are simulated from their schematics with junction
+areas and estimated wire loads. The signoff tool labels such rows "met on
+the schematic", because not every cell is extracted. "Worst" is the worst
+value over the corners tt, ss_cold and ff_hot, or over the 8 or 30
+fixed-seed mismatch samples at tt where the row has samples.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Calibrated 20 MHz tone, typical (function_typ) | 360 to 440 mV | 389.2 mV | tt | schematic |
-| Calibrated 20 MHz tone, every corner (function) | 360 to 440 mV | 387.5 mV | ss_cold | schematic |
-| SFDR through H13 at 20 MHz | at least 40 dBc | 65.6 dBc | ss_cold | schematic |
-| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 58.8 dBc | tt sample 7 | schematic |
-| SFDR through H13 at 5 MHz, typical | at least 48 dBc | 79.0 dBc | tt | schematic |
-| Fundamental at 5 MHz after calibration | 384 to 416 mV | 398.0 mV | tt | schematic |
-| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 395.4 mV | tt sample 8 | schematic |
-| Enable to done at the 20 MHz setting | at most 2 us | 1.206 us | ss_cold | schematic |
-| Flatness from 1 to 20 MHz | at most 1 dB | 0.25 dB | ss_cold | schematic |
-| Supply current at 1.8 V, 20 MHz | at most 3 mA | 0.50 mA | tt | schematic |
+| Calibrated 20 MHz tone, typical (function_typ) | 360 to 440 mV | 391.3 mV | tt | schematic, extracted array |
+| Calibrated 20 MHz tone, every corner (function) | 360 to 440 mV | 388.2 mV | ss_cold | schematic, extracted array |
+| SFDR through H13 at 20 MHz | at least 40 dBc | 69.6 dBc | ff_hot | schematic, extracted array |
+| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 61.7 dBc | tt sample 6 | schematic, extracted array |
+| SFDR through H13 at 5 MHz, typical | at least 48 dBc | 75.4 dBc | tt | schematic, extracted array |
+| Fundamental at 5 MHz after calibration | 384 to 416 mV | 398.7 mV | ss_cold | schematic, extracted array |
+| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 394.9 mV | tt sample 8 | schematic, extracted array |
+| Enable to done at the 20 MHz setting | at most 2 us | 1.206 us | ss_cold | schematic, extracted array |
+| Flatness from 1 to 20 MHz | at most 1 dB | 0.25 dB | ss_cold | schematic, extracted array |
+| Supply current at 1.8 V, 20 MHz (without the logic's flops, see below) | at most 3 mA | 0.67 mA | tt | schematic, extracted array |
 | Model SFDR against the transistors | at most 3 dB | not measured | | model not built |
-| Trim span each side of mid-code | at least 20 % | 20.57 % | ff_hot | schematic |
-| Largest trim step | at most 1 % | 0.88 % | ss_cold | schematic |
+| Trim span each side of mid-code | at least 20 % | 22.73 % | ss_cold | schematic, extracted array |
+| Largest trim step | at most 1 % | 0.970 % | tt | schematic, extracted array |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.22 mV | tt | schematic |
-| Coefficient generator overshoot | at most 5 % | 0.017 % | ff_hot | schematic |
+| Coefficient generator overshoot | at most 5 % | 0.0066 % | ff_hot | schematic, extracted array |
 | Logic bench, reset test, setup and hold slack, routing | | not measured | | not built |
-| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 67.4 dBc | ss_cold | schematic |
-| Calibrated amplitude within 1.5 % (stretch) | 394 to 406 mV | 398.0 mV | tt | schematic |
-| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 395.4 mV | tt sample 8 | schematic |
+| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.9 dBc | ff_hot | schematic, extracted array |
+| Calibrated amplitude within 1.5 % (stretch) | 394 to 406 mV | 398.7 mV | ss_cold | schematic, extracted array |
+| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 394.9 mV | tt sample 8 | schematic, extracted array |
+
+The supply current covers every transistor of the IP except the
+calibration logic's flops: the logic is co-simulated from its RTL under
+d_cosim and draws nothing in the run; its kit input and output buffers do.
+The flow's power estimate is to come with the logic's flow.
 
 The project's own rows in signoff/fumsine.toml hold the blocks to their
 budgets, and all were met in the same run: calibration with iref 9.5 uA at
-ff_hot held code 43 and 392.7 mV, and with 10.5 uA at ss_cold code 18 and
-388.0 mV; the coefficient generator settled to 0.1 LSB within 126 ns of
-enable and 104 ns of a 32 LSB trim step; the drive kept a duty error of
-6.0 ps or less over mismatch and its tap edges within 2.2 ps of the grid;
-the comparator's offset without mismatch stayed within 0.12 mV and it
-decided within 1.84 ns.
+ff_hot held code 49 and 391.2 mV, and with 10.5 uA at ss_cold code 9 and
+390.1 mV; the trim step stayed at or under 0.984 % over 8 mismatch samples;
+the coefficient generator settled to 0.1 LSB within 195 ns of enable
+(134 to 195 ns) and 100 ns of a 32 LSB trim step; the drive kept a duty
+error of 4.1 ps or less over mismatch and its tap edges within 2.5 ps of
+the grid, and drew at most 219 uA from vccd; the comparator's offset
+without mismatch stayed within 0.12 mV and it decided within 1.84 ns.
 
-One sine20 run at tt takes 15 min 15 s of one core (`signoff sim
-signoff/fumsine.toml sine20 --corner tt`, on this machine), and 17.9
-minutes in the CI run with eight runs in parallel. The CI run took 88 minutes of wall time on 8 cores
-(`make test` 5310 s), against an aim of 30 minutes: the 27 whole-circuit
-runs (sine20, sine5 and flatness at three corners, 16 mismatch samples, and
-the two iref runs) take 15 to 30 minutes each, because the 320 MHz clock
-edges set the time step through about 750 MOSFETs during the 1.2 us of
-calibration.
+The drawn array (fumsine_array.toml, extracted layout): DRC clean in the
+kit's KLayout deck and in Magic, LVS matched 154 devices and 23 ports,
+1512 fF of wiring capacitance, and the array_tone row gave an SFDR of
+68.2 to 68.9 dBc over the three corners (at least 55). The cell is 83.2 by
+162.4 um, 13 522 um² (doc/array_layout.rst).
+
+Crossed corners (fumsine_crossings.toml, schematic with the extracted
+array, 11 crossings of process, supply, temperature and the res and cap
+corners): the trim step stayed at or under 0.971 % (at most 1 %). The code
+that meets the reference lies from 11.3 to 62.47 with iref at 9.5 uA and
+from 0.43 to 46.8 with 10.5 uA, against 1 to 62: both rows miss by half a
+code at one crossing each, and stay listed in signoff/pending after three
+recorded attempts (doc/design_notes.rst, Trim span against the need).
+
+### CPU
+
+`make test` took 3604 s of wall time and 25 570 s of CPU (426
+core-minutes) in that run, on an 8-core machine with the sign-off runs in
+parallel, against an aim of 30 minutes and a limit of 200 core-minutes:
+the CPU limit is not met. The ngspice runs of the whole circuit took
+319 core-minutes of it: sine5 9979 s in 11 runs, sine20 5786 s in 11 runs,
+flatness 2382 s in 3 runs, and the two iref benches 998 s; the comparator's
+33 runs took 2753 s, the drive's 11 runs 1796 s, and the trim's 25 runs
+1202 s. On a machine with two cores this CI would run for about three and
+a half hours, past its limit of 120 minutes.
+
+sine20 at tt took 902 s of CPU at commit 5961871 and 431 s at commit
+9f30631, two runs side by side on one machine (a cut of 2.09 times, from
+the clock gate, KLU and the shorter tone window; doc/design_notes.rst,
+Whole-circuit CPU); the later commit carries the cascodes and the
+extracted array as well. CPU time on this shared machine grows with its
+load, so only runs started together compare, and the total above is not
+compared with earlier CI runs.
 
 ## Running
 
