@@ -490,7 +490,7 @@ Whole-circuit CPU
    The CI run of commit c44e543 still took 426 core-minutes for make test
    (60 minutes of wall time on 8 cores), against 200: sine5 166, sine20 96,
    flatness 40, the comparator 46, the drive 30, the trim 20 and the iref
-   benches 17. sine5 alone is 11 runs of 5.45 us at a 200 ps step limit,
+   benches 17. The CI run of commit 836c1d6, the same circuit, took 390. sine5 alone is 11 runs of 5.45 us at a 200 ps step limit,
    and its calibration takes 4.8 us of the 80 MHz clock. Each whole-circuit
    time point evaluates every transistor of the IP, most of them static
    during calibration, and the settings that would take

@@ -37,7 +37,9 @@ until the full-scale drop across a load equals a supply-referred reference.
 ## Results
 
 All figures below come from the CI run of commit c44e543 on a clean clone
-(`.ci/run` with an empty HOME, 2026-12-20), which exited 0. fumsine.toml
+(`.ci/run` with an empty HOME, 2026-12-20), which exited 0; the CI run of
+commit 836c1d6, which changed only documents and a plot title, printed the
+same figures in every row's table. fumsine.toml
 ended SIGNOFF OPEN: every transistor row is met, and its open items are the
 model, logic and flow rows listed in signoff/pending. fumsine_array.toml
 ended SIGNOFF PASS. fumsine_crossings.toml ended SIGNOFF OPEN on its two
@@ -107,15 +109,16 @@ recorded attempts (doc/design_notes.rst, Trim span against the need).
 
 ### CPU
 
-`make test` took 3604 s of wall time and 25 570 s of CPU (426
-core-minutes) in that run, on an 8-core machine with the sign-off runs in
-parallel, against an aim of 30 minutes and a limit of 200 core-minutes:
-the CPU limit is not met. The ngspice runs of the whole circuit took
-319 core-minutes of it: sine5 9979 s in 11 runs, sine20 5786 s in 11 runs,
-flatness 2382 s in 3 runs, and the two iref benches 998 s; the comparator's
-33 runs took 2753 s, the drive's 11 runs 1796 s, and the trim's 25 runs
-1202 s. On a machine with two cores this CI would run for about three and
-a half hours, past its limit of 120 minutes.
+`make test` took 3292 s of wall time and 23 459 s of CPU (390
+core-minutes) in the CI run of commit 836c1d6, and 3604 s and 426
+core-minutes in that of c44e543, on an 8-core machine with the sign-off
+runs in parallel, against an aim of 30 minutes and a limit of 200
+core-minutes: the CPU limit is not met. In the run of 836c1d6 the ngspice
+runs of the whole circuit took 294 core-minutes of it: sine5 9647 s in 11
+runs, sine20 4839 s in 11 runs, flatness 2238 s in 3 runs, and the two
+iref benches 933 s; the comparator's 33 runs took 2500 s, the drive's 11
+runs 1614 s, and the trim's 25 runs 1135 s. On a machine with two cores
+this CI would run for over three hours, past its limit of 120 minutes.
 
 sine20 at tt took 902 s of CPU at commit 5961871 and 431 s at commit
 9f30631, two runs side by side on one machine (a cut of 2.09 times, from
