@@ -497,6 +497,23 @@ Whole-circuit CPU
    fewer points moved a held code (reltol 1e-3 at sine20 tt, maxstep 1 ns
    at sine5 tt). The limit is not met.
 
+   Where the time goes, from ``rusage all`` appended to copies of the CI
+   run's sine20 deck at tt (commit 836c1d6, run alone): the whole run took
+   18 675 time points, 79 495 Newton iterations and 450 s of analysis, of
+   which 350 s loaded the matrix (device evaluation), 43 s factored it and
+   13 s solved it. Up to 1.2 us, the calibration alone, it took 14 612
+   points and 361 s (280 s of loading). The deck has 801 MOSFETs, 769 of
+   them in the IP: the drive 432, the array 154, the logic's kit buffers
+   90, the bias 60 and the comparator 33. So the drive's cells, static while its clock is
+   gated, are over half of the device evaluations during calibration.
+
+   Device bypass, tried again on copies of the CI run's sine20 decks at the
+   three corners (not committed), cut the analysis at tt from 450 s to
+   248 s with the same held codes (26, 14, 42), but moved the SFDR by
+   +0.97 dB at tt, -1.82 dB at ss_cold and -1.12 dB at ff_hot, and the
+   fundamental by up to 0.18 %; it also gave false operating points in the
+   trim bench (False operating points with device bypass). It is not kept.
+
 Time points set by the clock edges
    Each clock edge of a whole-circuit bench is a pair of source
    breakpoints. After each breakpoint ngspice cuts the step to a tenth of
