@@ -144,7 +144,8 @@ The same bench on the schematic, which no longer carries wire-load
 estimates, gave 69.5 dBc at tt with H2 below -120 dBc, so the layout adds
 H2 near -74 dBc and leaves the odd harmonics where they were (that
 comparison was made on the first drawn array, with 8/1 pfet cascodes).
-The three array_tone runs of the CI run took 209 s of CPU in all.
+The three array_tone runs of the CI run of commit c44e543 took 209 s of
+CPU in all.
 
 Parasitics
 ----------

@@ -198,9 +198,10 @@ corners with iref at 9.5 and 10.5 uA (cal_iref benches). Over 11 crossings
 of process, supply, temperature and the res and cap corners the code that
 meets the reference lies from 0.43 to 62.47 (need bench,
 fumsine_crossings.toml, same run), against 1 to 62 that would keep the
-held code off both end codes. At the two extreme crossings the held code
-is therefore an end code: the search still ends within half an LSB of the
-reference, and sat may rise.
+held code off both end codes. At the low extreme (need 0.43) the held
+code is 0 and sat rises; at the high extreme (need 62.47) the held code
+may be 62 or 63. In both the search ends within half an LSB of the
+reference.
 
 The trim span is -23.6 % to +22.7 % of the mid-code drop at the worst
 corner, in steps of at most 0.970 % (0.984 % over 8 mismatch samples), and
