@@ -145,9 +145,9 @@ states plainly that nothing covers it yet.
        done. Simulator settings were compared side by side on the held
        codes and figures (doc/design_notes.rst). sine20 at tt fell from
        902 s to 431 s of CPU side by side. Still open: the CI runs of
-       commits c44e543 and 836c1d6 took 426 and 390 core-minutes of CPU
-       against 200 (60 and 55 minutes of wall time on 8 cores), 319 and 294
-       of them in the whole-circuit runs.
+       commits c44e543, 836c1d6 and f9bd389 took 426, 390 and 427
+       core-minutes of CPU against 200 (60, 55 and 60 minutes of wall time
+       on 8 cores), 319, 294 and 319 of them in the whole-circuit runs.
      - .ci/run prints the CPU of make test and of each bench's ngspice
        runs; the README records both and sine20's CPU before and after.
    * - F2

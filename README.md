@@ -37,9 +37,9 @@ until the full-scale drop across a load equals a supply-referred reference.
 ## Results
 
 All figures below come from the CI run of commit c44e543 on a clean clone
-(`.ci/run` with an empty HOME, 2026-12-20), which exited 0; the CI run of
-commit 836c1d6, which changed only documents and a plot title, printed the
-same figures in every row's table. fumsine.toml
+(`.ci/run` with an empty HOME, 2026-12-20), which exited 0; the CI runs of
+commits 836c1d6 and f9bd389, which changed only documents and a plot
+title, exited 0 and printed the same figures in every row's table. fumsine.toml
 ended SIGNOFF OPEN: every transistor row is met, and its open items are the
 model, logic and flow rows listed in signoff/pending. fumsine_array.toml
 ended SIGNOFF PASS. fumsine_crossings.toml ended SIGNOFF OPEN on its two
@@ -109,9 +109,10 @@ recorded attempts (doc/design_notes.rst, Trim span against the need).
 
 ### CPU
 
-`make test` took 3292 s of wall time and 23 459 s of CPU (390
-core-minutes) in the CI run of commit 836c1d6, and 3604 s and 426
-core-minutes in that of c44e543, on an 8-core machine with the sign-off
+`make test` took 3599 s of wall time and 25 658 s of CPU (427
+core-minutes) in the CI run of commit f9bd389, 3292 s and 390
+core-minutes in that of 836c1d6, and 3604 s and 426 core-minutes in that
+of c44e543, on an 8-core machine with the sign-off
 runs in parallel, against an aim of 30 minutes and a limit of 200
 core-minutes: the CPU limit is not met. In the run of 836c1d6 the ngspice
 runs of the whole circuit took 294 core-minutes of it: sine5 9647 s in 11
