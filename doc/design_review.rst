@@ -147,7 +147,7 @@ states plainly that nothing covers it yet.
        902 s to 431 s of CPU side by side. Still open: the CI runs of
        commits c44e543, 836c1d6 and f9bd389 took 426, 390 and 427
        core-minutes of CPU against 200 (60, 55 and 60 minutes of wall time
-       on 8 cores), 319, 294 and 319 of them in the whole-circuit runs.
+       on 8 cores), 319, 294 and 312 of them in the whole-circuit runs.
      - .ci/run prints the CPU of make test and of each bench's ngspice
        runs; the README records both and sine20's CPU before and after.
    * - F2
