@@ -43,11 +43,14 @@ let offset_high = 0.02
 let offset_low_checked = 0
 let offset_high_checked = 0
 let offset_level = offset_low
+* The search reads only the registered bit, so it runs with a 50 ps step
+* limit: the offset moved by 39 uV at most against 10 ps at the three
+* corners, a thirtieth of its sigma (doc/design_notes.rst)
 repeat 14
   alterparam vin1 = $&offset_level
   alterparam vin2 = $&offset_level
   reset
-  tran 10p 117n
+  tran 10p 117n 0 50p
   let start_error = abs(v(outn)[0] - v(vdda)[0] + 0.2013 - offset_level)
   if ( start_error gt 1m )
     echo "comparator: error: operating point missed, outn off by $&start_error V"

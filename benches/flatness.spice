@@ -23,8 +23,9 @@ set num_threads=1
 save v(outp) v(outn) v(en) v(done) v(vccd)
 
 * tstep is 1/64 of a 320 MHz clock, so every period is a whole number
-* of steps
-tran 48.828125p 2.69375u 0 200p
+* of steps. A 16 MHz clock phase lasts 31 ns; a 1 ns step limit leaves the
+* edges to the truncation error (doc/design_notes.rst).
+tran 48.828125p 2.69375u 0 1n
 
 let spectrum_signal = v(outp) - v(outn)
 let flat_mvpp = vector(3)
