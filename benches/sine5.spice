@@ -13,9 +13,9 @@ save v(outp) v(outn) v(en) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(
 
 * tstep is 1/64 of a clock, so every period is a whole number of steps.
 * done rises near 4.838 us, and the run ends three periods and 12 ns later.
-* A clock phase lasts 6 ns; a 1 ns step limit leaves the edges to the
-* truncation error and moved no figure against 200 ps (doc/design_notes.rst).
-tran 195.3125p 5.45u 0 1n
+* A coarser step limit moves decisions that lie within a few uV of the
+* comparator's threshold in some mismatch samples (doc/design_notes.rst).
+tran 195.3125p 5.45u 0 200p
 
 let tone_fund = 5e6
 let tone_end = 5.45u

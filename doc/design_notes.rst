@@ -269,7 +269,8 @@ Latch pair dominated the offset
    gave +3.7 and -10.6 mV. The input drains collapsed early, so the latch
    nfets' threshold mismatch reached the input almost undivided. A wide,
    short input pair (300/0.3, 90 um^2) on a weaker tail and 6/0.3 latch
-   nfets cut that ratio to about 0.2, and the 30-sample sigma is 1.22 mV.
+   nfets cut that ratio to about 0.2, and the 30-sample sigma is 1.24 mV
+   (1.22 mV before the offset search took a 50 ps step limit).
 
 Glitch on cmp near the trip point
    With the first sizing both StrongARM outputs could dip below the
@@ -580,8 +581,157 @@ Tone window longer than needed
 Step limit at the slower clocks
    At 80 MHz a clock phase lasts 6 ns, and the 200 ps step limit set most
    of the time points of sine5: 1 ns in its place cut the iterations of
-   600 ns of calibration by 35 %. The held code of sine5 at tt then moved
-   from 26 to 27 (398.04 mV to 400.85 mV). The two codes lie either side of
-   the rounding point, 0.55 mV below 400 mV, so the last decision is close
-   to the comparator's threshold. sine5 keeps 200 ps, and the change was not
-   tried on flatness.
+   600 ns of calibration by 35 %. With the circuit of that time (before the
+   cascodes) the held code of sine5 at tt then moved from 26 to 27
+   (398.04 mV to 400.85 mV), the two codes either side of the rounding
+   point, so sine5 kept 200 ps.
+
+   With the circuit of commit c44e543 the same change moved no figure at
+   the three corners. The search's margins at tt, read from the
+   comparator's two hold capacitors just before each strobe (sine20, 200 ps), were -8.95,
+   +15.96, +3.51, -2.72, +0.39 and -1.17 mV from the first bit to the last;
+   a 1 ns limit moved each by 0.03 mV at most, so the closest decision
+   keeps a margin ten times that. Copies of the decks of the CI run of
+   commit f9bd389, run by hand at tt, and signoff sim at ss_cold and
+   ff_hot (not committed; CPU from /usr/bin/time, five to ten runs in
+   parallel):
+
+   .. list-table:: sine5 with a 1 ns step limit, against the CI run of f9bd389 (200 ps)
+      :header-rows: 1
+
+      * - Corner
+        - Time points
+        - Held code
+        - Fundamental
+        - SFDR
+      * - tt
+        - 37 598 to 20 358
+        - 26, 26
+        - 399.97 to 399.98 mV
+        - 75.39 to 75.32 dBc
+      * - ss_cold
+        - 38 921 to 20 014
+        - 14, 14
+        - 398.71 to 398.73 mV
+        - 77.11 to 77.06 dBc
+      * - ff_hot
+        - 37 949 to 20 003
+        - 42, 42
+        - 399.26 to 399.28 mV
+        - 73.91 to 73.91 dBc
+
+   At tt the two runs took 868 s and 560 s of CPU, started together. A
+   third run at tt with a 50 ps limit (2333 s) gave code 26, 399.96 mV and
+   75.36 dBc, so both limits sit within 0.005 % and 0.07 dB of the finer
+   run there.
+
+   The CI run of commit 7dcfa6b, with 1 ns in sine5, then held one code
+   lower in two of its eight mismatch samples: sample 4 held 25 against
+   26 (395.50 mV against 398.56 mV) and sample 7 held 22 against 23
+   (400.38 mV against 403.50 mV). Copies of those samples' decks (not
+   committed) each have one decision within a few uV of the sample's
+   comparator threshold, which the mismatch sets:
+
+   .. list-table:: sine5 samples 4 and 7 against the step limit
+      :header-rows: 1
+
+      * - Step limit
+        - Sample 4, fifth strobe
+        - Sample 4 code
+        - Sample 7, sixth strobe
+        - Sample 7 code
+      * - 50 ps
+        - +1.177 mV, 1
+        - 26
+        - -1.053 mV, 1
+        - 23
+      * - 200 ps
+        - +1.149 mV, 1
+        - 26
+        - -1.083 mV, 1
+        - 23
+      * - 500 ps
+        - +1.156 mV, 0
+        - 25
+        - -1.064 mV, 0
+        - 22
+      * - 1 ns
+        - +1.156 mV, 0
+        - 25
+        - -1.065 mV, 0
+        - 22
+
+   Each cell gives the difference of the comparator's two hold capacitors
+   just before the strobe and the decision. The decision does not follow
+   that difference alone, so the regeneration itself is as close as the
+   sampled level. 200 ps agrees with the 50 ps run in both samples and
+   500 ps and 1 ns do not, so sine5 keeps 200 ps. The 500 ps runs held
+   the same codes as the CI run of f9bd389 at the three corners and in the
+   six other samples.
+
+   flatness with 1 ns in place of 200 ps took 27 361, 26 942 and 27 033
+   time points at tt, ss_cold and ff_hot against 32 221, 31 181 and
+   31 421, and gave flatness 0.2032, 0.2474 and 0.1586 dB against 0.2035,
+   0.2474 and 0.1590 dB; the 20 MHz fundamental stayed within 0.02 mV of
+   sine20's and the 5 MHz one within 0.01 mV of its own in that CI run (its
+   1 MHz fundamental was not kept from that run, so it is not compared).
+   Its calibration runs at 320 MHz, where the limit changes little. sine20 at
+   tt with 1 ns took 476 s against 494 s started together (code 26,
+   391.30 against 391.29 mV, 70.24 against 70.31 dBc): at 320 MHz the
+   steps after each clock edge grow from a few ps and meet the next edge
+   before they reach the limit, so sine20 and the iref benches keep
+   200 ps.
+
+Step limit in the comparator's offset search
+   The comparator bench ran its fourteen offset decisions with a 10 ps
+   step limit (tstep), 11 700 points for each 117 ns run. The search
+   reads only the bit registered at the strobe's falling edge. With a
+   50 ps limit in the search alone the offset without mismatch moved from
+   0.034 to 0.015 mV at tt, from -0.034 to -0.073 mV at ss_cold and from
+   0.122 to 0.132 mV at ff_hot, 39 uV at most, against a sigma of
+   1.22 mV; the decision time, measured in a run that keeps 10 ps, moved
+   by 6 ps at most (it starts from the level the search found). One run at
+   tt took 35 s of CPU against 79 s before (signoff sim, at different
+   times on the same machine). A 100 ps limit gave -0.034 mV at tt, and
+   100 ps in the decision-time run as well moved the decision time by
+   50 ps, so that run keeps 10 ps. The offset found by the search is
+   within about 40 uV of zero at tt with any of these limits, which is the
+   simulation's resolution for this figure. In the CI run of commit
+   7dcfa6b the comparator's 33 runs took 1117 s against 3045 s in that of
+   f9bd389, and the 30-sample sigma was 1.24 mV against 1.22 mV.
+
+Device bypass during calibration only
+   A run cannot change its options part-way. A copy of the sine20 deck at
+   tt turned bypass on, stopped when done rose, set bypass off and
+   resumed: it gave 391.99 mV and 71.28 dBc, the same shift from 391.29 mV
+   and 70.31 dBc as bypass for the whole run. In ngspice's source the
+   option command writes the circuit's default options, while a tran
+   runs on a copy made when it starts, and resume carries on with that
+   copy (read in a public copy of ngspice's frontend/spiceif.c, not
+   necessarily of version 45; the run behaved so). Not kept.
+
+Whole-circuit CPU against the limit
+   The limit of 200 core-minutes for make test cannot be met while every
+   locked whole-circuit run simulates its calibration on this circuit in
+   ngspice 45. The locked rows need sine20 and sine5 at three corners and
+   eight mismatch samples each and flatness at three corners, 25 runs,
+   and the iref rows add two. Each calibrates from en over 384 clocks of
+   its own clock. At 320 MHz a clock takes about 35 time points (sine20
+   at tt, 300 ns of calibration: 14 in the half after the rising edge and
+   20 after the falling one; each edge's two source breakpoints restart
+   the step at 8 to 20 ps, and it then at most doubles), at about 4.3
+   Newton iterations a point and 5.7 ms an iteration for 801 MOSFETs, 78 %
+   of it device evaluation (450 s over 79 495 iterations). Calibration
+   took 361 s of that run's 450 s of analysis, and sine20 at tt took 440 s
+   alone.
+   27 runs at that cost come to 198 core-minutes before any block bench.
+   Three attempts are recorded above: the clock gate, KLU and shorter
+   windows (Whole-circuit CPU, 2.09 times on sine20), the settings
+   (reltol, gear, bypass for the whole run or during calibration only,
+   maxstep at 320 MHz, a clock without corners), and the step limits of
+   sine5, flatness and the comparator's search. The CI run of commit
+   7dcfa6b, with those step limits, took 356 core-minutes for make test
+   (sine5 7058 s and the comparator 1117 s, against 9921 s and 3045 s in
+   the run of commit f9bd389), but sine5 went back to 200 ps (Step limit
+   at the slower clocks), so the saving that stands is the comparator's.
+   The row stays in signoff/pending with the figure of the last CI run.
