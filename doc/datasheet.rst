@@ -99,7 +99,7 @@ is out of range.
 Characteristics
 ---------------
 
-All values are from the CI run of commit c44e543 (``signoff run
+All values are from the CI run of commit 98eee47 (``signoff run
 signoff/fumsine.toml`` on a clean clone, 2026-12-20), schematic netlist
 with the extracted array, with 1 pF a side, iref 10 uA through 10 Mohm,
 and vref through 1 kohm.

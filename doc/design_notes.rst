@@ -588,8 +588,9 @@ Step limit at the slower clocks
 
    With the circuit of commit c44e543 the same change moved no figure at
    the three corners. The search's margins at tt, read from the
-   comparator's two hold capacitors just before each strobe (sine20, 200 ps), were -8.95,
-   +15.96, +3.51, -2.72, +0.39 and -1.17 mV from the first bit to the last;
+   comparator's two hold capacitors just before each strobe (sine20,
+   200 ps), were -8.95, +15.96, +3.51, -2.72, +0.39 and -1.17 mV from the
+   first bit to the last;
    a 1 ns limit moved each by 0.03 mV at most, so the closest decision
    keeps a margin ten times that. Copies of the decks of the CI run of
    commit f9bd389, run by hand at tt, and signoff sim at ss_cold and
@@ -723,8 +724,8 @@ Whole-circuit CPU against the limit
    Newton iterations a point and 5.7 ms an iteration for 801 MOSFETs, 78 %
    of it device evaluation (450 s over 79 495 iterations). Calibration
    took 361 s of that run's 450 s of analysis, and sine20 at tt took 440 s
-   alone.
-   27 runs at that cost come to 198 core-minutes before any block bench.
+   alone. 27 runs at that cost come to 198 core-minutes before any block
+   bench.
    Three attempts are recorded above: the clock gate, KLU and shorter
    windows (Whole-circuit CPU, 2.09 times on sine20), the settings
    (reltol, gear, bypass for the whole run or during calibration only,
@@ -734,4 +735,6 @@ Whole-circuit CPU against the limit
    (sine5 7058 s and the comparator 1117 s, against 9921 s and 3045 s in
    the run of commit f9bd389), but sine5 went back to 200 ps (Step limit
    at the slower clocks), so the saving that stands is the comparator's.
+   flatness keeps 1 ns, with 14 % fewer time points but no saving that
+   the CI runs could show (2427 s against 2384 s).
    The row stays in signoff/pending with the figure of the last CI run.

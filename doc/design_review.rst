@@ -144,12 +144,16 @@ states plainly that nothing covers it yet.
        clock while run is low; KLU, and tone windows three periods after
        done. Simulator settings were compared side by side on the held
        codes and figures (doc/design_notes.rst). sine20 at tt fell from
-       902 s to 431 s of CPU side by side. Still open: the CI runs of
-       commits c44e543, 836c1d6 and f9bd389 took 426, 390 and 427
-       core-minutes of CPU against 200 (60, 55 and 60 minutes of wall time
-       on 8 cores), 319, 294 and 312 of them in the whole-circuit runs.
+       902 s to 431 s of CPU side by side. A 50 ps step limit in the
+       comparator's offset search cut its runs from 3045 s to 1042 s.
+       Still open, out of reach after three recorded attempts: the CI run
+       of commit 98eee47 took 439 core-minutes against 200 (68 minutes of
+       wall time on 8 cores). The 27 whole-circuit runs alone take about
+       198 core-minutes at the cost of sine20 at tt (doc/design_notes.rst,
+       Whole-circuit CPU against the limit).
      - .ci/run prints the CPU of make test and of each bench's ngspice
-       runs; the README records both and sine20's CPU before and after.
+       runs; the README records both and sine20's CPU before and after;
+       signoff/pending lists ci_cpu.
    * - F2
      - The trim did not cover the load over temperature and iref: at
        crossings of the specification's ranges the search ended at code 0

@@ -36,10 +36,11 @@ until the full-scale drop across a load equals a supply-referred reference.
 
 ## Results
 
-All figures below come from the CI run of commit c44e543 on a clean clone
-(`.ci/run` with an empty HOME, 2026-12-20), which exited 0; the CI runs of
-commits 836c1d6 and f9bd389, which changed only documents and a plot
-title, exited 0 and printed the same figures in every row's table. fumsine.toml
+All figures below come from the CI run of commit 98eee47 on a clean clone
+(`.ci/run` with an empty HOME, 2026-12-20), which exited 0. Its figures
+are those of the CI run of commit c44e543 but for the comparator's, whose
+offset search now runs with a 50 ps step limit, and flatness, now run with
+a 1 ns limit (doc/design_notes.rst, Simulation). fumsine.toml
 ended SIGNOFF OPEN: every transistor row is met, and its open items are the
 model, logic and flow rows listed in signoff/pending. fumsine_array.toml
 ended SIGNOFF PASS. fumsine_crossings.toml ended SIGNOFF OPEN on its two
@@ -71,7 +72,7 @@ fixed-seed mismatch samples at tt where the row has samples.
 | Model SFDR against the transistors | at most 3 dB | not measured | | model not built |
 | Trim span each side of mid-code | at least 20 % | 22.73 % | ss_cold | schematic, extracted array |
 | Largest trim step | at most 1 % | 0.970 % | tt | schematic, extracted array |
-| Comparator offset, sigma of 30 samples | at most 2 mV | 1.22 mV | tt | schematic |
+| Comparator offset, sigma of 30 samples | at most 2 mV | 1.24 mV | tt | schematic |
 | Coefficient generator overshoot | at most 5 % | 0.0066 % | ff_hot | schematic, extracted array |
 | Logic bench, reset test, setup and hold slack, routing | | not measured | | not built |
 | SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.9 dBc | ff_hot | schematic, extracted array |
@@ -91,7 +92,7 @@ the coefficient generator settled to 0.1 LSB within 195 ns of enable
 (134 to 195 ns) and 100 ns of a 32 LSB trim step; the drive kept a duty
 error of 4.1 ps or less over mismatch and its tap edges within 2.5 ps of
 the grid, and drew at most 219 uA from vccd; the comparator's offset
-without mismatch stayed within 0.12 mV and it decided within 1.84 ns.
+without mismatch stayed within 0.13 mV and it decided within 1.85 ns.
 
 The drawn array (fumsine_array.toml, extracted layout): DRC clean in the
 kit's KLayout deck and in Magic, LVS matched 154 devices and 23 ports,
@@ -109,25 +110,32 @@ recorded attempts (doc/design_notes.rst, Trim span against the need).
 
 ### CPU
 
-`make test` took 3599 s of wall time and 25 658 s of CPU (427
-core-minutes) in the CI run of commit f9bd389, 3292 s and 390
-core-minutes in that of 836c1d6, and 3604 s and 426 core-minutes in that
-of c44e543, on an 8-core machine with the sign-off
-runs in parallel, against an aim of 30 minutes and a limit of 200
-core-minutes: the CPU limit is not met. In the run of 836c1d6 the ngspice
-runs of the whole circuit took 294 core-minutes of it: sine5 9647 s in 11
-runs, sine20 4839 s in 11 runs, flatness 2238 s in 3 runs, and the two
-iref benches 933 s; the comparator's 33 runs took 2500 s, the drive's 11
-runs 1614 s, and the trim's 25 runs 1135 s. On a machine with two cores
-this CI would run for over three hours, past its limit of 120 minutes.
+`make test` took 4096 s of wall time and 26 355 s of CPU (439
+core-minutes) in the CI run of commit 98eee47, on an 8-core machine with
+the sign-off runs in parallel, against an aim of 30 minutes and a limit of
+200 core-minutes. The CPU limit is not met, and signoff/pending lists it
+as out of reach. The ngspice runs took 434.7 core-minutes of it: sine5
+11 461 s in 11 runs, sine20 6344 s in 11, flatness 2396 s in 3, the two
+iref benches 1122 s, the drive 2061 s in 11, the trim 1263 s in 25, the
+comparator 1042 s in 33, array_tone 197 s in 3, need 153 s in 11 and
+cg_step 44 s in 3. On a machine with two cores this CI would run for over
+three and a half hours, past its limit of 120 minutes.
 
-sine20 at tt took 902 s of CPU at commit 5961871 and 431 s at commit
-9f30631, two runs side by side on one machine (a cut of 2.09 times, from
-the clock gate, KLU and the shorter tone window; doc/design_notes.rst,
-Whole-circuit CPU); the later commit carries the cascodes and the
-extracted array as well. CPU time on this shared machine grows with its
-load, so only runs started together compare, and the total above is not
-compared with earlier CI runs.
+The 27 whole-circuit runs that the rows need each calibrate over 384
+clocks of their own clock, and at the 440 s that sine20 at tt takes alone
+they come to 198 core-minutes before any block bench (doc/design_notes.rst,
+Whole-circuit CPU against the limit). sine20 at tt took 902 s of CPU at
+commit 5961871 and 431 s at commit 9f30631, two runs side by side on one
+machine (a cut of 2.09 times, from the clock gate, KLU and the shorter
+tone window; doc/design_notes.rst, Whole-circuit CPU); the later commit
+carries the cascodes and the extracted array as well. The comparator's
+step limit cut its 33 runs from 3045 s in the CI run of commit f9bd389
+(427 core-minutes in all) to 1042 s.
+
+CPU time on this shared machine grows with its load, so only runs started
+together compare closely. Totals of two CI runs compare only roughly:
+sine5, the same deck in both, took 9921 s in the CI run of f9bd389 and
+11 461 s in that of 98eee47.
 
 ## Running
 
