@@ -122,8 +122,8 @@ cg_step 44 s in 3. On a machine with two cores this CI would run for over
 three and a half hours, past its limit of 120 minutes.
 
 The 27 whole-circuit runs that the rows need each calibrate over 384
-clocks of their own clock, and at the 440 s that sine20 at tt takes alone
-they come to 198 core-minutes before any block bench (doc/design_notes.rst,
+clocks of their own clock, and at the 440 s that sine20 at tt took alone
+(commit c44e543, the machine otherwise idle) they come to 198 core-minutes before any block bench (doc/design_notes.rst,
 Whole-circuit CPU against the limit). sine20 at tt took 902 s of CPU at
 commit 5961871 and 431 s at commit 9f30631, two runs side by side on one
 machine (a cut of 2.09 times, from the clock gate, KLU and the shorter
