@@ -22,6 +22,11 @@ let tone_end = 5.45u
 let tone_strobe = v(xtop.strobe)
 set fumsine_root = $ROOT
 source $ROOT/benches/common/tone.ctl
+
+* waveform and spectrum for the datasheet plot
+let vdiff = v(outp) - v(outn)
+wrdata sine5_wave vdiff
+print spectrum_dbc > sine5_spectrum.txt
 .endc
 
 .end

@@ -296,6 +296,39 @@ XSPICE time behind the co-simulation
    vtime" 31 times in one calibration. The decks give the model a 300 ps
    delay, an estimate of a flop's clock to output.
 
+Step clock late against the clk domain
+   The first run of the stock flow (flow/run.tcl) closed hold but missed
+   setup by 1.29 ns at the slow Liberty corner, on every path from the
+   step clock back to clk: done into the prescaler's enable, done and
+   measure into sample and strobe, and run. prescale[3] is a set flop with
+   1.4 to 1.5 ns from clock to output at ss and -40 C, and with the clock
+   buffer, done's own flop and a mux the path needs about 4.3 ns against
+   one 3.125 ns period. A late done would have let sample reopen for one
+   clock after the last decision, and run changed near a clk edge at the
+   counter's clock gate. done and measure are now taken over into the clk
+   domain at count 9, one whole period after the step edge, and only these
+   two flops see the step clock's outputs (a two-period path in the
+   constraints). sample stays low through count 10, the prescaler stops at
+   10, and run comes from a clk flop three clocks after done, in the high
+   phase that the drive's clock gate expects.
+
+Model
+-----
+
+A model of static currents reads 9 dB high
+   With only the block benches' DC values (tap currents against ix and the
+   output voltage, steering, trim currents, loads and the output node) and
+   equal edges on every tap, the model's 20 MHz tone at tt read 79.6 dBc
+   of SFDR, against 70.2 dBc from the transistors at the same code (model
+   bench, run of 2026-12-21 before the first commit of the model). The
+   feedthrough charge of the switch gates is what the transistors add:
+   0.5 to 2.4 fC per edge at tt from the charge bench, which, placed on the
+   drive's own edge times, brings H5 from -98 to -71 dBc and H7 from -98 to
+   -78 dBc. The model carries both, and reads 70.9 dBc (H5 at -70.9 dBc
+   against -71.4 dBc in the transistors, H3 at -74.7 against -70.2 dBc).
+   Each tap's own edge times move the SFDR by 1.2 dB (72.1 dBc with every
+   tap on the mean delay of its edge).
+
 Simulation
 ----------
 

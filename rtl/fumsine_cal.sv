@@ -34,6 +34,8 @@ module fumsine_cal #(
     logic       step_clk;
     logic       settling;
     logic       measure;
+    logic       done_seen;
+    logic       measure_seen;
     logic [COUNT_BITS-1:0] step_count;
     logic [5:0] test_bit;
     logic [5:0] decided;
@@ -51,20 +53,44 @@ module fumsine_cal #(
     // 16 clocks, and it stops once the code is held to keep the logic quiet
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) prescale <= 4'd8;
-        else if (!done) prescale <= prescale + 4'd1;
+        else if (!done_seen) prescale <= prescale + 4'd1;
 
+    // the flow defines FUMSINE_CELLS and gets a kit clock buffer here, on
+    // whose output the step clock is created; a generated clock on the
+    // divider register's own output crashes the clock tree builder
+`ifdef FUMSINE_CELLS
+    sky130_fd_sc_hd__clkbuf_16 step_buffer (.A(prescale[3]), .X(step_clk));
+`else
     assign step_clk = prescale[3];
+`endif
+
+    // step state in the clk domain
+    // The step clock leaves the divider up to 2 ns after its clk edge at the
+    // slow corner, so done and measure are taken over at count 9, one whole
+    // clk period after the first edge at which they could still be moving.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            done_seen <= 1'b0;
+            measure_seen <= (SETTLE_STEPS == 0 && STEPS_PER_BIT == 1);
+            run <= 1'b0;
+        end else begin
+            if (prescale == 4'd9) begin
+                done_seen <= done;
+                measure_seen <= measure;
+            end
+            run <= done_seen;
+        end
 
     // sampling and strobe
-    // sample stays low through count 8 so that it never reopens for one
-    // clock after the last decision
+    // sample stays low through count 10, until measure_seen has followed the
+    // step edge, so that it never reopens after the last decision
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             sample <= 1'b0;
             strobe <= 1'b0;
         end else begin
-            sample <= !done && !(measure && prescale >= OPEN_FIRST && prescale <= 4'd7);
-            strobe <= !done && measure && prescale == STROBE_AT;
+            sample <= !done_seen && !(measure_seen && prescale >= OPEN_FIRST && prescale <= 4'd9);
+            strobe <= !done_seen && measure_seen && prescale == STROBE_AT;
         end
 
     // successive approximation
@@ -78,7 +104,6 @@ module fumsine_cal #(
             test_bit <= 6'b100000;
             trim <= 6'b100000;
             half <= 1'b0;
-            run <= 1'b0;
             done <= 1'b0;
             sat <= 1'b0;
         end else if (!done) begin
@@ -102,7 +127,6 @@ module fumsine_cal #(
                 trim <= decided;
                 measure <= 1'b0;
                 half <= 1'b1;
-                run <= 1'b1;
                 done <= 1'b1;
                 sat <= (decided == 6'b111111 && cmp) || (decided == 6'b000000 && !cmp);
             end

@@ -163,8 +163,8 @@ module fumsine_cal_tb;
 
             if (sample && !previous_sample && strobes == 0 && low_run != 1)
                 fail($sformatf("sample closed %0d clocks after release, not 1", low_run));
-            if (sample && !previous_sample && strobes > 0 && low_run != 4)
-                fail($sformatf("sample closed after %0d clocks open, not 4", low_run));
+            if (sample && !previous_sample && strobes > 0 && low_run != 6)
+                fail($sformatf("sample closed after %0d clocks open, not 6", low_run));
             if (done && (sample || strobe)) fail("sampling after done");
 
             low_run = sample ? 0 : low_run + 1;
@@ -234,9 +234,14 @@ module fumsine_cal_tb;
         if (trim != 6'(code)) fail($sformatf("%s: code %0d, not %0d", label, trim, code));
         if (mode == NORMAL && trim != decisions) fail($sformatf("%s: code %b, decisions %b", label, trim, decisions));
         if (sat !== saturated) fail($sformatf("%s: sat %b, not %b", label, sat, saturated));
-        if ({half, bias_on, run, sample, strobe, done} !== 6'b111001)
+        if ({half, bias_on, run, sample, strobe, done} !== 6'b110001)
             fail($sformatf("%s: half bias_on run sample strobe done %b", label,
                            {half, bias_on, run, sample, strobe, done}));
+
+        // run follows done into the clk domain, three clocks later
+        repeat (3) @(negedge clk);
+        if (run !== 1'b1 || edge_count - done_edge != 3)
+            fail($sformatf("%s: run %b, %0d clocks after done", label, run, edge_count - done_edge));
 
         begin
             logic [12:0] held = outputs;

@@ -1,26 +1,30 @@
 #!/usr/bin/env tclsh
-# usage: tclsh doc/plots/sine20.tcl RUN_FOLDER OUTPUT.png RUN
+# usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS RUN_FOLDER OUTPUT.png RUN
 
-if {$argc != 3} {
-    puts stderr "usage: tclsh doc/plots/sine20.tcl RUN_FOLDER OUTPUT.png RUN"
+if {$argc != 5} {
+    puts stderr "usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS RUN_FOLDER OUTPUT.png RUN"
     exit 2
 }
-lassign $argv folder output run
+lassign $argv bench period folder output run
 
 proc fail {message} {
-    puts stderr "sine20 plot: $message"
+    global bench
+    puts stderr "$bench plot: $message"
     exit 1
 }
 
-set wave [file join $folder sine20_wave]
-set spectrum [file join $folder sine20_spectrum.txt]
+if {![string is double -strict $period] || $period <= 0} {
+    fail "the period must be a positive number of ns"
+}
+set wave [file join $folder ${bench}_wave]
+set spectrum [file join $folder ${bench}_spectrum.txt]
 foreach path [list $wave $spectrum] {
     if {![file readable $path]} {
         fail "no $path"
     }
 }
 
-# last 100 ns of the waveform, in ns and mV
+# last two periods of the waveform, in ns and mV
 set handle [open $wave r]
 set samples {}
 while {[gets $handle line] >= 0} {
@@ -33,7 +37,7 @@ if {[llength $samples] < 200} {
     fail "too few samples in $wave"
 }
 set end [lindex $samples end-1]
-set start [expr {$end - 100e-9}]
+set start [expr {$end - 2e-9 * $period}]
 
 # harmonic levels as printed by ngspice: index, the plot's scale, value
 set handle [open $spectrum r]
@@ -69,7 +73,7 @@ foreach {index value} $levels {
 }
 close $handle
 
-set title "sine20 at tt: $run"
+set title "$bench: $run"
 set script [file join $dir plot.gp]
 set handle [open $script w]
 puts $handle "set terminal pngcairo size 900,420 font 'DejaVu Sans,9'
@@ -90,4 +94,4 @@ close $handle
 if {[catch {exec gnuplot $script} message]} {
     fail "gnuplot: $message"
 }
-puts "sine20 plot: wrote $output"
+puts "$bench plot: wrote $output"

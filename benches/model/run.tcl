@@ -1,0 +1,109 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/model/run.tcl
+#
+# The model bench, run by signoff at one corner with SIGNOFF_DIR,
+# SIGNOFF_HEADER and SIGNOFF_NETLIST set: the block benches fill
+# model_params.txt, the model calibrates and plays the 20 MHz tone, and the
+# transistors play the same tone at the code that the model held.
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root benches common verilate.tcl]
+
+proc fail {message} {
+    puts stderr "model: error: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# "name = number" lines of a log; every name asked for must be there once
+proc figures {log names} {
+    set found [dict create]
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $line -> name number]} {
+            if {[dict exists $found $name]} { fail "$log prints $name twice" }
+            dict set found $name $number
+        }
+    }
+    set values {}
+    foreach name $names {
+        if {![dict exists $found $name]} { fail "$log prints no $name" }
+        set number [dict get $found $name]
+        if {![string is double -strict $number]} { fail "$log: $name is not a number: $number" }
+        lappend values $number
+    }
+    return $values
+}
+
+proc param {paramfile name i j} {
+    foreach line [split [read_text $paramfile] \n] {
+        if {[lrange $line 0 2] eq [list $name $i $j]} { return [lindex $line 3] }
+    }
+    fail "$paramfile has no $name $i $j"
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} { fail "$name is not set" }
+}
+set folder $env(SIGNOFF_DIR)
+set paramfile [file join $folder model_params.txt]
+if {[catch {verilate $root fumsine_model_tb [file join $folder verilator] \
+                rtl/fumsine_cal.sv model/fumsine_model.sv model/fumsine_model_tb.sv} model]} {
+    fail $model
+}
+
+# block benches at this corner
+if {[catch {exec tclsh [file join $root benches model blocks.tcl]} message]} {
+    fail $message
+}
+puts $message
+
+# model: calibration, then one settled period of the tone
+if {[catch {exec sh -c "cd '$folder' && '$model' > model.log 2>&1"}]} {
+    fail "the model failed (see [file join $folder model.log])"
+}
+lassign [figures [file join $folder model.log] {held_code sat cal_us}] code sat cal_us
+
+set deck [string map [list {$ROOT} $root] [read_text [file join $root benches model model_tone.spice]]]
+write_text [file join $folder model_tone.spice] $deck
+if {[catch {exec sh -c "cd '$folder' && ngspice -b model_tone.spice > model_tone.log 2>&1"}]} {
+    fail "model spectrum failed (see [file join $folder model_tone.log])"
+}
+foreach line [split [read_text [file join $folder model_tone.log]] \n] {
+    if {[regexp -nocase {^\s*error\b|\berror:} $line]} { fail "model spectrum: $line" }
+}
+lassign [figures [file join $folder model_tone.log] {fund_mvpp sfdr_db}] fund_mvpp sfdr_db
+
+# transistors at the held code
+set channel [open $paramfile a]
+puts $channel "held_code 0 0 $code"
+close $channel
+if {[catch {exec tclsh [file join $root benches model block.tcl] [file join $folder blocks] \
+                $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $paramfile \
+                [file join $root benches model tone.spice]} message]} {
+    fail "tone: $message"
+}
+puts $message
+set transistor_sfdr [param $paramfile tone_sfdr_db 0 0]
+set transistor_fund [param $paramfile tone_fund_vpp 0 0]
+
+puts "held_code = $code"
+puts "sat = $sat"
+puts "cal_us = $cal_us"
+puts "fund_mvpp = $fund_mvpp"
+puts "sfdr_db = $sfdr_db"
+puts "transistor_fund_mvpp = [format %.4f [expr {1000.0 * $transistor_fund}]]"
+puts "transistor_sfdr_db = $transistor_sfdr"
+puts "sfdr_error_db = [format %.4f [expr {abs($sfdr_db - $transistor_sfdr)}]]"

@@ -1,0 +1,83 @@
+`timescale 1ps / 1fs
+
+module fumsine_model_tb;
+
+    // clock and the tone's period, in ps
+    localparam real CLOCK = 3125.0;
+    localparam real TONE = 16.0 * CLOCK;
+    localparam real STEP = 25.0;
+    localparam real EN_RISE = 20000.0;
+
+    real vdda, vccd, vss, iref, vref;
+    logic clk = 1'b0;
+    logic en = 1'b0;
+    real outp, outn;
+    logic done, sat;
+    logic [5:0] trim;
+
+    fumsine_model model (
+        .vdda(vdda),
+        .vccd(vccd),
+        .vss(vss),
+        .clk(clk),
+        .en(en),
+        .iref(iref),
+        .vref(vref),
+        .outp(outp),
+        .outn(outn),
+        .done(done),
+        .sat(sat),
+        .trim(trim)
+    );
+
+    always #(CLOCK / 2) clk = !clk;
+
+    string wave;
+    int periods;
+    int file;
+    real done_at;
+    real tone_end;
+    int hold_code;
+
+    initial begin
+        if (!$value$plusargs("wave=%s", wave)) wave = "model_wave.txt";
+        if (!$value$plusargs("periods=%d", periods)) periods = 3;
+        if (!$value$plusargs("iref=%f", iref)) iref = 10e-6;
+        if (!$value$plusargs("hold_code=%d", hold_code)) hold_code = -1;
+
+        #1;
+        vdda = model.value("vdda", 0, 0);
+        vccd = model.value("gate_high", 0, 0);
+        vss = 0.0;
+
+        // reference 201.3 mV below vdda, as the whole-circuit benches set it
+        vref = vdda - 0.2013;
+
+        #(EN_RISE - 1) en = 1'b1;
+        for (int clock = 0; clock < 2000 && !done; clock++) @(posedge clk);
+        if (!done) $fatal(1, "fumsine_model_tb: no done");
+        @(negedge clk);
+        done_at = $realtime;
+
+        // a code other than the one found, for the amplitude before trim
+        if (hold_code >= 0) force model.trim = 6'(hold_code);
+
+        // settled period on the step grid
+        tone_end = STEP * $ceil((done_at + periods * TONE) / STEP);
+        #(tone_end - TONE - $realtime + STEP / 2);
+
+        file = $fopen(wave, "w");
+        if (file == 0) $fatal(1, "fumsine_model_tb: cannot write %s", wave);
+        for (int point = 0; point <= int'(TONE / STEP); point++) begin
+            $fdisplay(file, "%.6e %.9e", point * STEP * 1e-12, outp - outn);
+            #(STEP);
+        end
+        $fclose(file);
+
+        $display("held_code = %0d", trim);
+        $display("sat = %0d", sat);
+        $display("cal_us = %.4f", (done_at - EN_RISE) * 1e-6);
+        $finish;
+    end
+
+endmodule
