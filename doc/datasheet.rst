@@ -7,14 +7,41 @@ calibrates its own amplitude at enable against a supply-referred reference
 and then holds the code. Eight taps of a sampled half-sine
 harmonic-canceling filter cancel every odd harmonic below the 15th; the
 images at the 15th and 17th harmonics are left to the output pole and are
-reported apart from SFDR.
+reported apart from SFDR. The tap currents come from the integer
+skew-circulant-matrix coefficient generator (H. M. A. M. Osman, "High
+Linearity Techniques for Analog Filters, Built-in Testing and Impedance
+Spectroscopy in Scaled CMOS Technologies", PhD dissertation, Texas A&M
+University, 2020, Sections 3.3.3 and 3.4).
 
-Every figure in this document was simulated in ngspice by the sign-off run
-named in each table. The array (coefficient generator and tap switches) is
-drawn, and every whole-circuit figure uses its extracted layout
-(capacitance only); the other blocks are not drawn yet and are simulated
-from their schematics, with junction areas and estimated wire loads. The
-array's own figures are in the array layout notes (Array layout).
+Every figure names its source: a transistor run in ngspice (the schematic
+of each block, with the array from its extracted layout), the real-number
+model (model/fumsine_model.sv), or the routed logic from the stock flow.
+The array (coefficient generator and tap switches) is drawn. The drive,
+bias, loads and comparator are simulated from their schematics with
+junction areas and estimated wire loads, and the calibration logic is
+co-simulated from its RTL.
+
+Block diagram
+-------------
+
+::
+
+            iref             vref (vdda - 201.3 mV)
+             |                 |
+      +------v------+   +------v--------+      +--------------------------+
+      | bias        |   | comp          |      | loads 2 x 1.5 kohm       |
+      | master      |   | sample caps + |<-----| res_high_po to vdda      |
+      | mirror +    |   | StrongARM +   | outn |   outp      outn --------+--> outp/outn
+      | 6-bit trim  |   | SR latch      |      |     ^         ^          |   (1 pF each)
+      | + half-LSB  |   +------+--------+      | 8 tap switch pairs       |
+      +------+------+          | cmp           |     ^ tails              |
+         ix  |  ^ trim[5:0]    v               | array: CG closed loop    |
+             |  +--------+ cal SAR logic       | + open-loop stage whose  |
+             +---------->| (clk/16)            | outputs are the tails    |
+                         +--+---------------+  +--------------------------+
+                            | run, strobe,  |         ^ gates p[7:0], n[7:0]
+                            | sample, done  |         |
+   clk --> drive: clock gate, 8 x dfrbp Johnson counter, retimed gate drivers
 
 Pins
 ----
@@ -77,15 +104,16 @@ Operation
 While en is low the logic is reset, the counter holds every tap on outn and
 the trim legs are steered to a dump while the master bias stays on. A
 rising en releases the logic through a two-flop synchroniser. The search
-register steps once every 16 clocks. Six steps are left for the
-coefficient generator to settle, and then each of the six bits takes three
-steps, MSB first: the bit is set at the start of its first step, the
-comparator's sampling switches open three clocks before the end of its
-third step, and the decision is registered at the step edge. A comparator
-output of 1 (outn above vref) keeps the bit. After the sixth decision the
-code is held, the half-LSB leg turns on, done rises and the counter starts,
-so the sine starts at a known phase. Calibration takes 1.2 us at the
-20 MHz setting and 4.8 us at 5 MHz.
+register steps once every 16 clocks, on a clock divided from clk. Six steps
+are left for the coefficient generator to settle, and then each of the six
+bits takes three steps, MSB first. The bit is set at the start of its first
+step, the comparator's sampling switches open three clocks before the end
+of its third step, the strobe follows two clocks later, and the decision is
+registered at the step edge. A comparator output of 1 (outn above vref)
+keeps the bit. After the sixth decision the code is held, the half-LSB leg
+turns on and done rises. Three clocks later run releases the counter, so
+the sine starts at a known phase. Calibration takes 1.2 us at the 20 MHz
+setting and 4.8 us at 5 MHz.
 
 The full-scale drop across one load is R times the tap total, and the
 differential fundamental is 0.99359 times twice that drop, so a drop of
@@ -96,127 +124,133 @@ next rising en calibrates again. sat rises with done when the held code is
 at a rail and the search asked to go further, which means that iref or vref
 is out of range.
 
-Characteristics
----------------
-
-All values are from the CI run of commit 98eee47 (``signoff run
-signoff/fumsine.toml`` on a clean clone, 2026-12-20), schematic netlist
-with the extracted array, with 1 pF a side, iref 10 uA through 10 Mohm,
-and vref through 1 kohm.
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C),
-ff_hot (ff, 1.98 V, 85 C, low R and C), vccd equal to vdda.
+Timing
+~~~~~~
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Condition
-     - tt
-     - ss_cold
-     - ff_hot
-     - Mismatch, 8 samples at tt
-     - Unit
-   * - Fundamental, peak-to-peak differential
-     - 20 MHz (clock 320 MHz)
-     - 391.3
-     - 388.2
-     - 392.5
-     - 386.3 to 394.8
-     - mV
-   * - Fundamental, peak-to-peak differential
-     - 5 MHz (clock 80 MHz)
-     - 400.0
-     - 398.7
-     - 399.3
-     - 394.9 to 403.5
-     - mV
-   * - SFDR, H2 to H13
-     - 20 MHz
-     - 70.3
-     - 71.0
-     - 69.6
-     - 61.7 to 68.2
-     - dBc
-   * - SFDR, H2 to H13
-     - 5 MHz
-     - 75.4
-     - 77.1
-     - 73.9
-     - 58.9 to 68.4
-     - dBc
-   * - H15 / H17 images
-     - 20 MHz
-     - -33.7 / -35.9
-     - -34.5 / -36.6
-     - -32.8 / -34.9
-     -
-     - dBc
-   * - H15 / H17 images
-     - 5 MHz
-     - -25.7 / -27.3
-     - -26.1 / -27.7
-     - -25.3 / -26.8
-     -
-     - dBc
-   * - Flatness, 1 to 20 MHz (calibrated at 20 MHz)
-     - fundamentals at 20, 5, 1 MHz
-     - 0.20
-     - 0.25
-     - 0.16
-     -
-     - dB
-   * - Enable to done
-     - 20 MHz / 5 MHz setting
-     - 1.206 / 4.818
-     - 1.206 / 4.818
-     - 1.206 / 4.818
-     -
-     - us
-   * - Held trim code
-     - iref 10 uA
-     - 26
-     - 14
-     - 42
-     - 23 to 32
-     -
-   * - Supply current, vdda and vccd
-     - 20 MHz
-     - 0.67
-     - 0.61
-     - 0.75
-     -
-     - mA
+   * - Event
+     - Clocks of clk
+     - At 320 MHz
+   * - en rising to the first step edge
+     - 2 + 16
+     - 56 ns
+   * - en rising to done
+     - 2 + 16 x 24 = 386
+     - 1.206 us
+   * - done to run
+     - 3
+     - 9.4 ns
+   * - sampling switches open to strobe
+     - 2
+     - 6.3 ns
+   * - strobe to the step edge that registers the decision
+     - 3
+     - 9.4 ns
 
-Amplitude before and after trim. Before trim, at mid-code and with nominal
-iref, the full-scale drop across one load is 210.2 mV at tt, 230.8 mV at
-ss_cold and 186.7 mV at ff_hot (trim bench), that is +4.4 %, +14.7 % and
--7.2 % against the 201.3 mV that gives 400 mV, before the iref tolerance of
-+-5 % is added. After trim the 5 MHz fundamental is 398.7 to 400.0 mV at
-the three corners (-0.3 % to 0.0 %) and 394.9 to 403.5 mV over the
-mismatch run (-1.3 % to +0.9 %). The search holds codes 9 to 49 over the
-corners with iref at 9.5 and 10.5 uA (cal_iref benches). Over 11 crossings
-of process, supply, temperature and the res and cap corners the code that
-meets the reference lies from 0.43 to 62.47 (need bench,
-fumsine_crossings.toml, same run), against 1 to 62 that would keep the
-held code off both end codes. At the low extreme (need 0.43) the held
-code is 0 and sat rises; at the high extreme (need 62.47) the held code
-may be 62 or 63. In both the search ends within half an LSB of the
-reference.
+The step clock leaves the divider late (up to 2 ns after its clk edge at
+the slow corner), so done and the step's measuring state are taken over
+into the clk domain at prescaler count 9, a whole clock after the step
+edge, and only those two flops see the step clock's outputs.
 
-The trim span is -23.6 % to +22.7 % of the mid-code drop at the worst
-corner, in steps of at most 0.970 % (0.984 % over 8 mismatch samples), and
-the half-LSB leg adds 0.36 %.
+Characteristics
+---------------
 
-The supply current covers every transistor of the IP, but the calibration
-logic is co-simulated from its RTL, so its own flops draw no current in the
-run; its kit input and output buffers do. The logic has 28 flops.
+Figures of the transistor rows come from the sign-off run named in the
+table's first line, on a clean clone. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C),
+vccd equal to vdda, 1 pF a side, iref 10 uA through 10 Mohm and vref
+through 1 kohm. Mismatch runs use fixed seeds at tt. Minimum and maximum
+run over the corners and the mismatch samples of each row.
 
-The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml in
-the same CI run). The other blocks are not drawn yet, so the area of the IP
-is not given.
+.. include:: datasheet_rows.rst
+
+Spectra
+~~~~~~~
 
 .. image:: sine20_tt.png
 
-The plot shows the last two periods of outp - outn and the harmonics of the
-last period from the typical 20 MHz run of the CI run named in its title
-(schematic with the extracted array, tt). ``make`` writes the same plot from its own run.
+.. image:: sine5_tt.png
+
+Each plot shows the last two periods of outp - outn and the harmonics of
+the last period, from the transistor run named in its title (schematic
+with the extracted array, tt). ``make`` writes the 20 MHz plot from its own
+run.
+
+The images at the 15th and 17th harmonics are not cancelled by the taps.
+At 20 MHz the output pole (1.5 kohm on 1.15 pF, 92 MHz) takes them to
+IMAGES20, and at 5 MHz, where the pole does little, to IMAGES5.
+
+Amplitude before and after trim
+-------------------------------
+
+AMPLITUDE_TEXT
+
+.. image:: amplitude_draws.png
+
+.. image:: trim_curve.png
+
+Real-number model
+-----------------
+
+model/fumsine_model.sv has the ports of the top level and contains the
+calibration logic (rtl/fumsine_cal.sv) itself. Each output side is one node,
+C dv/dt = i_load(v) - sum of the tap currents steered to it + the
+feedthrough current, solved on a 25 ps grid. Its values come from block
+benches at the same corner (benches/model), run by the model bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity in the model
+     - Block bench
+   * - Each tap's gate edges: 50 % delay from the timing clock edge and 10 % to 90 % time, p and n, rising and falling
+     - edges: the drive at 320 MHz with its switch-gate load
+   * - ix for each trim code, with and without the half-LSB leg, scaled with iref
+     - trim: the bias block into the array's input line
+   * - Each tap's current against ix, its output-voltage coefficient, and its steering against the gate difference
+     - array: the extracted array, outputs held
+   * - Gate-to-output charge of each switch edge
+     - charge: the extracted array with the drive's edges, tail current off
+   * - Load current against the output voltage, and the node capacitance
+     - output: the loads, the extracted array, the pins and the comparator input
+   * - Comparator offset, applied to outn - vref held at the opening of the sampling switches
+     - offset: the comparator through its real source impedances
+
+At tt the model bench held code 26, as the transistors do in sine20, and
+gave a 20 MHz fundamental of MODEL_FUND mV against TRANS_FUND mV from the
+transistor tone at that code, with an SFDR of MODEL_SFDR dBc against
+TRANS_SFDR dBc (model_agreement, MODEL_ERROR dB; RUN_NAME). The model's
+SFDR is set by H5 (-70.9 dBc) and the transistors' by H3 (-70.2 dBc);
+the model's H3 reads -74.7 dBc. A model of the static currents alone read
+9 dB high, and the switch gates' feedthrough charge makes up the
+difference (doc/design_notes.rst, Model). One calibration and tone take
+0.13 s of CPU in the model against about 440 s in the transistors.
+
+The model leaves out the coefficient generator's settling after a trim
+change (the logic samples about 140 ns after every change, and the
+cg_step bench settles to 0.1 LSB within 100 ns), the comparator's
+decision time (registered three clocks after the strobe, against 1.85 ns)
+and all noise.
+
+Area
+----
+
+The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml). The
+routed calibration logic is 1717 um² of cells in a 70.0 by 70.0 um
+block (flow bench, RUN_NAME). The drive, bias, loads and comparator are not drawn. The
+sum of their device footprints, (W + 1 um) by (L + 1 um) a device, and of
+their kit cells is 12 400 um², and scaled by the array's own ratio of drawn
+area to footprint (5.3) it is 65 400 um², most of it the bias's long trim
+legs (doc/plots/area_estimate.tcl). The IP is then estimated at 30 800 to
+83 800 um².
+
+.. image:: array_layout.png
+
+.. image:: logic_layout.png
+
+Supply current
+--------------
+
+SUPPLY_TEXT

@@ -319,15 +319,17 @@ A model of static currents reads 9 dB high
    With only the block benches' DC values (tap currents against ix and the
    output voltage, steering, trim currents, loads and the output node) and
    equal edges on every tap, the model's 20 MHz tone at tt read 79.6 dBc
-   of SFDR, against 70.2 dBc from the transistors at the same code (model
-   bench, run of 2026-12-21 before the first commit of the model). The
+   of SFDR, against 70.2 dBc from the transistors at the same code. The
    feedthrough charge of the switch gates is what the transistors add:
-   0.5 to 2.4 fC per edge at tt from the charge bench, which, placed on the
-   drive's own edge times, brings H5 from -98 to -71 dBc and H7 from -98 to
-   -78 dBc. The model carries both, and reads 70.9 dBc (H5 at -70.9 dBc
-   against -71.4 dBc in the transistors, H3 at -74.7 against -70.2 dBc).
-   Each tap's own edge times move the SFDR by 1.2 dB (72.1 dBc with every
-   tap on the mean delay of its edge).
+   0.46 to 2.37 fC per edge at tt from the charge bench, which, placed on
+   the drive's own edge times, brings H5 from -98 to -71 dBc and H7 from
+   -98 to -78 dBc. The model carries both, and reads 70.9 dBc (H5 at
+   -70.9 dBc against -71.4 dBc in the transistors, H3 at -74.7 against
+   -70.2 dBc). Each tap's own edge times move the SFDR by 1.2 dB (72.1 dBc
+   with every tap on the mean delay of its edge). Figures from the model
+   bench at tt (signoff sim model, commit 10ebf0a) and from its model run
+   again on the same block values with the charges set to zero or the
+   edges made equal by hand.
 
 Simulation
 ----------

@@ -6,7 +6,8 @@ plan alone, and a second set of cases came from a later reading of the plan
 and the specification. No circuit was simulated in either review. The first
 whole circuit was then reviewed from its netlists, waveforms and spectra
 and from runs of sine20 outside CI, at tt and at crossings of the
-specification's ranges; its findings carry the IDs F1 to F5. Each
+specification's ranges; its findings carry the IDs F1 to F5. F6 came
+from the first run of the logic through the stock flow. Each
 finding below was checked against the plan, and the plan or the design was
 fixed. The last column names the test or run that covers the finding, or
 states plainly that nothing covers it yet.
@@ -95,8 +96,8 @@ states plainly that nothing covers it yet.
      - minor
      - Every gate edge is retimed by the falling clock through matched p
        and n halves in the drive block.
-     - drive bench (duty_err_ps, pn_skew_ps); sine20 prints h2_dbc. The
-       model's separate edge times are not built yet.
+     - drive bench (duty_err_ps, pn_skew_ps); sine20 prints h2_dbc; the
+       model takes each tap's p and n edge times from the edges bench.
    * - DR10
      - About 900 MOSFETs at a 320 MHz clock could push CI past 60 minutes.
      - minor
@@ -123,7 +124,12 @@ states plainly that nothing covers it yet.
      - The model must take each tap's gate-to-output charge and its
        output-voltage-dependent current from block benches at the same
        corner.
-     - Not covered: the model is not built yet (signoff/pending).
+     - model_agreement: the model bench runs the block benches at tt,
+       the model's calibration and tone, and a transistor tone at the code
+       that the model held (MODEL_AGREEMENT). Without the feedthrough
+       charge the model read 9 dB high (doc/design_notes.rst, Model).
+       model_sfdr and the planted fault tail_unit_line hold the model's
+       own SFDR.
    * - R3
      - The comparator bench printed a sigma, and sign-off then took the
        sigma of 30 sigmas, which would pass a comparator three times over
@@ -173,9 +179,12 @@ states plainly that nothing covers it yet.
      - The supply current leaves out the calibration logic, which draws
        nothing under d_cosim.
      - minor
-     - The README and the datasheet say so beside the figure. The flow's
-       power estimate is to be added with the logic's flow.
-     - Not covered yet: the flow is not built (signoff/pending).
+     - The README and the datasheet say so beside the figure, and add
+       the flow's power estimate for the routed logic at tt and 320 MHz
+       with the activity of one calibration from its gate-level netlist
+       (FLOW_POWER).
+     - flow bench (flow.power_uw, printed and not judged); supply_current
+       for the transistors.
    * - F4
      - The plan gave two steps per bit (19 steps, 0.95 us), while the
        logic needs three from the settling bench (24 steps, 1.2 us).
@@ -189,4 +198,18 @@ states plainly that nothing covers it yet.
      - make setup installs the distribution packages, and both README
        commands depend on it.
      - .ci/run calls make setup; the README commands on a fresh clone.
-
+   * - F6
+     - The first run of the logic through the stock flow missed setup by
+       1.29 ns at the slow Liberty corner: the step clock leaves its
+       divider flop up to 2 ns after clk, and done, measure and run fed
+       clk-domain flops one period later. A late done would reopen the
+       sampling switches for one clock after the last decision.
+     - serious
+     - done and measure are taken over into the clk domain at prescaler
+       count 9, a whole clock after the step edge; sample stays low
+       through count 10, and run comes from a clk flop three clocks after
+       done (doc/design_notes.rst, Step clock late against the clk
+       domain).
+     - logic_setup_slack and logic_hold_slack (flow bench); the Icarus and
+       Verilator benches in tests/logic check the new sample window and
+       run; logic_bench.

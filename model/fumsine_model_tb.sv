@@ -2,11 +2,13 @@
 
 module fumsine_model_tb;
 
-    // clock and the tone's period, in ps
-    localparam real CLOCK = 3125.0;
-    localparam real TONE = 16.0 * CLOCK;
+    // the model's step and the enable edge, in ps
     localparam real STEP = 25.0;
     localparam real EN_RISE = 20000.0;
+
+    // clock period, 320 MHz unless a +clock_ps is given, and the tone's
+    real clock_period = 3125.0;
+    real tone;
 
     real vdda, vccd, vss, iref, vref;
     logic clk = 1'b0;
@@ -30,7 +32,11 @@ module fumsine_model_tb;
         .trim(trim)
     );
 
-    always #(CLOCK / 2) clk = !clk;
+    initial begin
+        void'($value$plusargs("clock_ps=%f", clock_period));
+        tone = 16.0 * clock_period;
+        forever #(clock_period / 2) clk = !clk;
+    end
 
     string wave;
     int periods;
@@ -63,12 +69,12 @@ module fumsine_model_tb;
         if (hold_code >= 0) force model.trim = 6'(hold_code);
 
         // settled period on the step grid
-        tone_end = STEP * $ceil((done_at + periods * TONE) / STEP);
-        #(tone_end - TONE - $realtime + STEP / 2);
+        tone_end = STEP * $ceil((done_at + periods * tone) / STEP);
+        #(tone_end - tone - $realtime + STEP / 2);
 
         file = $fopen(wave, "w");
         if (file == 0) $fatal(1, "fumsine_model_tb: cannot write %s", wave);
-        for (int point = 0; point <= int'(TONE / STEP); point++) begin
+        for (int point = 0; point <= int'(tone / STEP); point++) begin
             $fdisplay(file, "%.6e %.9e", point * STEP * 1e-12, outp - outn);
             #(STEP);
         end

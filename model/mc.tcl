@@ -3,9 +3,10 @@
 #
 # Calibration over mismatch draws with the model, at tt, ss_cold and
 # ff_hot. The block benches give each corner's values and, in the kit's
-# mismatch runs at tt, the spread of each value. Every draw calibrates,
-# plays the 20 MHz tone at the code it held and at code 32, and is judged
-# against the rows that the model can speak to. Writes build/model-mc.
+# mismatch runs at tt, the spread of each value. Each corner's own values
+# first play the tone at 20, 5 and 1 MHz. Every draw then calibrates, plays
+# the 20 MHz tone at the code it held and at code 32, and is judged against
+# the rows that the model can speak to. Writes build/model-mc.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches common verilate.tcl]
@@ -63,13 +64,33 @@ proc signoff_sim {args} {
     }
 }
 
-# block values at each corner, and the kit's mismatch runs at tt
+# block values at each corner, and the kit's mismatch runs at tt; runs
+# left by an earlier call from the same circuits and benches are taken again
 file mkdir $out
+set sources [lsort [concat [glob -directory $root spice *.spice] [glob -directory $root layout *.tcl] \
+                        [glob -directory [file join $root benches model] *] [glob -directory $root meas model_*.ctl] \
+                        [file join $root signoff fumsine.toml]]]
+set digest [lindex [exec sh -c "cat [join $sources] | md5sum"] 0]
+set stamp [file join $out blocks_digest]
+set reuse 0
+if {[file exists $stamp]} {
+    set channel [open $stamp]
+    set reuse [expr {[string trim [read $channel]] eq $digest}]
+    close $channel
+}
+if {!$reuse} {
+    file delete $stamp
+    foreach corner $corners {
+        signoff_sim --corner $corner --samples 0 -j 1 --out [file join $out nominal_$corner]
+    }
+    signoff_sim --corner tt --samples $samples -j $jobs --out [file join $out mismatch]
+    set channel [open $stamp w]
+    puts $channel $digest
+    close $channel
+}
 foreach corner $corners {
-    signoff_sim --corner $corner --samples 0 -j 1 --out [file join $out nominal_$corner]
     set nominal($corner) [read_params [file join $out nominal_$corner spec model_blocks $corner model_params.txt]]
 }
-signoff_sim --corner tt --samples $samples -j $jobs --out [file join $out mismatch]
 set runs {}
 for {set sample 1} {$sample <= $samples} {incr sample} {
     lappend runs [read_params [file join $out mismatch spec model_blocks tt_sample_$sample model_params.txt]]
@@ -85,7 +106,13 @@ proc values_of {runs entry} {
 set report [open [file join $out sigmas.txt] w]
 puts $report "# unit spreads from $samples kit mismatch runs of the block benches at tt"
 for {set tap 0} {$tap < 8} {incr tap} {
-    lassign [spread [values_of $runs "tap_current $tap 2"]] mean sigma
+    # each sample's ix points follow its own trim legs, so the tap's gain
+    # over ix is what spreads
+    set gains {}
+    foreach run $runs {
+        lappend gains [expr {[dict get $run "tap_current $tap 2"] / [dict get $run "array_ix 2 0"]}]
+    }
+    lassign [spread $gains] mean sigma
     set tap_sigma($tap) [expr {$sigma / $mean}]
     puts $report "tap_current $tap relative $tap_sigma($tap)"
     for {set edge 0} {$edge < 4} {incr edge} {
@@ -164,7 +191,7 @@ set model [verilate $root fumsine_model_tb [file join $out verilator] \
 set tone_deck [string map [list {$ROOT} $root] [read [set channel [open [file join $root benches model model_tone.spice]]]]]
 close $channel
 
-proc play {folder arguments} {
+proc play {folder arguments {frequency 20e6}} {
     global model tone_deck
     if {[catch {exec sh -c "cd '$folder' && '$model' $arguments > model.log 2>&1"}]} {
         fail "model run failed in $folder"
@@ -176,7 +203,7 @@ proc play {folder arguments} {
         fail "model run in $folder printed no code"
     }
     set channel [open [file join $folder model_tone.spice] w]
-    puts -nonewline $channel $tone_deck
+    puts -nonewline $channel [string map [list "tone_frequency = 20e6" "tone_frequency = $frequency"] $tone_deck]
     close $channel
     if {[catch {exec sh -c "cd '$folder' && ngspice -b model_tone.spice > model_tone.log 2>&1"}]} {
         fail "spectrum failed in $folder"
@@ -184,15 +211,28 @@ proc play {folder arguments} {
     set channel [open [file join $folder model_tone.log]]
     set log [read $channel]
     close $channel
-    if {![regexp -line {^fund_mvpp = (\S+)$} $log -> fund] || ![regexp -line {^sfdr_db = (\S+)$} $log -> sfdr]} {
+    if {![regexp -line {^fund_mvpp = (\S+)$} $log -> fund] || ![regexp -line {^sfdr_db = (\S+)$} $log -> sfdr]
+        || ![regexp -line {^harmonic_dbc 15 (\S+)$} $log -> h15] || ![regexp -line {^harmonic_dbc 17 (\S+)$} $log -> h17]} {
         fail "spectrum in $folder printed no figures"
     }
-    return [list $code $sat $fund $sfdr]
+    return [list $code $sat $fund $sfdr $h15 $h17]
 }
 
 expr {srand($seed)}
 set summary [open [file join $out summary.txt] w]
 puts $summary "# make model-mc: $draws draws a corner, seed $seed, spreads from $samples kit mismatch runs at tt"
+
+# each corner's own values at 20, 5 and 1 MHz
+foreach corner $corners {
+    set folder [file join $out tones_$corner]
+    file mkdir $folder
+    write_params [file join $folder model_params.txt] $nominal($corner)
+    foreach {frequency clock} {20e6 3125 5e6 12500 1e6 62500} {
+        lassign [play $folder "+clock_ps=$clock" $frequency] code sat fund sfdr h15 h17
+        file rename -force [file join $folder model_wave.txt] [file join $folder wave_[expr {int($frequency / 1e6)}]mhz.txt]
+        puts $summary "$corner tone [expr {int($frequency / 1e6)}] MHz code $code fund_mvpp [format %.2f $fund] sfdr_db [format %.2f $sfdr] h15_dbc [format %.2f $h15] h17_dbc [format %.2f $h17]"
+    }
+}
 foreach corner $corners {
     set folder [file join $out draws_$corner]
     file mkdir $folder
@@ -207,7 +247,7 @@ foreach corner $corners {
     for {set index 1} {$index <= $draws} {incr index} {
         write_params [file join $folder model_params.txt] [draw $nominal($corner)]
         lassign [play $folder ""] code sat fund sfdr
-        lassign [play $folder "+hold_code=32"] - - fund32 -
+        lassign [play $folder "+hold_code=32"] - - fund32
         puts $table "$index,$code,$sat,$fund32,$fund,$sfdr"
         lappend before [expr {100.0 * ($fund32 / 400.0 - 1.0)}]
         lappend after [expr {100.0 * ($fund / 400.0 - 1.0)}]

@@ -81,11 +81,16 @@ setplot new
 set results = $curplot
 let ix_values = ix_low + (ix_high - ix_low) * vector(5) / 4
 let ix_step = (ix_high - ix_low) / 4
+
+* sweeps stop a tenth of a step past their last point, so that rounding
+* never drops it
+let ix_stop = ix_high + ix_step / 10
 let ix_mid = ix_values[2]
 let currents = vector(40)
 let slopes = vector(8)
 let slope_low = tap_v0 - slope_step
 let slope_high = tap_v0 + slope_step
+let slope_stop = slope_high + slope_step / 10
 
 * each tap alone on outp, the rest on outn, over ix and around tap_v0
 let tap = 0
@@ -97,7 +102,7 @@ while tap < 8
   alter vp$&tap dc = $&gate_level
   alter vn$&tap dc = 0
   alter iix dc = $&ix_low
-  dc iix $&ix_low $&ix_high $&ix_step
+  dc iix $&ix_low $&ix_stop $&ix_step
   set point = $curplot
   let value = -i(vop)
   let count = length(value)
@@ -114,7 +119,7 @@ while tap < 8
   destroy $point
 
   alter iix dc = $&ix_mid
-  dc vop $&slope_low $&slope_high $&slope_step
+  dc vop $&slope_low $&slope_stop $&slope_step
   set point = $curplot
   let value = -i(vop)
   let count = length(value)

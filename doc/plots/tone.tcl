@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS RUN_FOLDER OUTPUT.png RUN
+# usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS SFDR_LIMIT_DB RUN_FOLDER OUTPUT.png RUN
 
-if {$argc != 5} {
-    puts stderr "usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS RUN_FOLDER OUTPUT.png RUN"
+if {$argc != 6} {
+    puts stderr "usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS SFDR_LIMIT_DB RUN_FOLDER OUTPUT.png RUN"
     exit 2
 }
-lassign $argv bench period folder output run
+lassign $argv bench period limit folder output run
 
 proc fail {message} {
     global bench
@@ -15,6 +15,9 @@ proc fail {message} {
 
 if {![string is double -strict $period] || $period <= 0} {
     fail "the period must be a positive number of ns"
+}
+if {![string is double -strict $limit] || $limit <= 0} {
+    fail "the SFDR limit must be a positive number of dB"
 }
 set wave [file join $folder ${bench}_wave]
 set spectrum [file join $folder ${bench}_spectrum.txt]
@@ -88,7 +91,7 @@ set ylabel 'level (dBc)'
 set xrange \[1:18\]
 set yrange \[-100:0\]
 set xtics 1
-plot '$bars' using 1:(-100):(0):(\$2 + 100) with vectors nohead lw 4 notitle, -40 with lines dt 2 title 'SFDR limit (H2 to H13)'
+plot '$bars' using 1:(-100):(0):(\$2 + 100) with vectors nohead lw 4 notitle, -$limit with lines dt 2 title 'SFDR limit (H2 to H13)'
 unset multiplot"
 close $handle
 if {[catch {exec gnuplot $script} message]} {

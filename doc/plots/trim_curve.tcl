@@ -1,0 +1,55 @@
+#!/usr/bin/env tclsh
+# usage: tclsh doc/plots/trim_curve.tcl MC_FOLDER OUTPUT.png RUN
+#
+# Trim current into the array against code at tt, ss_cold and ff_hot, from
+# the block benches of make model-mc, relative to code 32.
+
+if {$argc != 3} {
+    puts stderr "usage: tclsh doc/plots/trim_curve.tcl MC_FOLDER OUTPUT.png RUN"
+    exit 2
+}
+lassign $argv folder output run
+
+proc fail {message} {
+    puts stderr "trim plot: $message"
+    exit 1
+}
+
+set dir [file normalize [file join $folder tmp_plot]]
+file mkdir $dir
+set plots {}
+foreach corner {tt ss_cold ff_hot} {
+    set path [file join $folder nominal_$corner spec model_blocks $corner model_params.txt]
+    if {![file readable $path]} { fail "no $path" }
+    set channel [open $path r]
+    set current [dict create]
+    while {[gets $channel line] >= 0} {
+        if {[lindex $line 0] eq "trim_current" && [lindex $line 2] == 0} {
+            dict set current [lindex $line 1] [lindex $line 3]
+        }
+    }
+    close $channel
+    if {[dict size $current] != 64} { fail "$path has [dict size $current] trim codes, not 64" }
+    set data [file join $dir trim_$corner.dat]
+    set channel [open $data w]
+    for {set code 0} {$code < 64} {incr code} {
+        puts $channel [format "%d %.4f" $code [expr {100.0 * ([dict get $current $code] / [dict get $current 32] - 1.0)}]]
+    }
+    close $channel
+    lappend plots "'$data' using 1:2 with linespoints pt 7 ps 0.5 title '$corner'"
+}
+
+set script [file join $dir trim.gp]
+set channel [open $script w]
+puts $channel "set terminal pngcairo size 640,400 font 'DejaVu Sans,9'
+set output '$output'
+set title 'Trim current against code: $run' noenhanced
+set xlabel 'trim code (half-LSB leg off)'
+set ylabel 'ix against code 32 (%)'
+set grid
+set key left top
+set xrange \[0:63\]
+plot [join $plots {, }]"
+close $channel
+if {[catch {exec gnuplot $script} message]} { fail "gnuplot: $message" }
+puts "trim plot: wrote $output"

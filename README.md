@@ -158,8 +158,18 @@ every unmet row and every part of the specification not built yet, each
 with its reason.
 
 Other tools used: ngspice 45 with XSPICE and d_cosim, Verilator (through
-ngspice's vlnggen script), Icarus Verilog, Yosys, Magic, Netgen, KLayout,
-Tcl, gnuplot, GNU make and the sky130A PDK under $PDK_ROOT.
+ngspice's vlnggen script, and for the model), Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd),
+Magic, Netgen, KLayout, Tcl, gnuplot, GNU make and the sky130A PDK under
+$PDK_ROOT.
+
+Longer runs are make targets outside CI:
+
+| Command | Does |
+|---|---|
+| `make flow` | The calibration logic through the stock flow alone, and doc/logic_layout.png |
+| `make model-params` | The model's block benches at tt, written to model/params_tt.txt for the logic bench |
+| `make model-mc` | The model over 1000 mismatch draws at each of tt, ss_cold and ff_hot, with spreads from 20 kit mismatch runs of the block benches; writes build/model-mc (summary.txt, sigmas.txt, one CSV a corner) |
 
 ## Layout of the repository
 
@@ -168,7 +178,9 @@ Tcl, gnuplot, GNU make and the sky130A PDK under $PDK_ROOT.
 | spice/ | One subcircuit a block: drive, bias, array, loads, comp, cal (the co-simulation interface), and fumsine_top, which wires them |
 | layout/ | The Magic Tcl script that draws the array from the kit's device generators, and the script that merges its extracted fingers for the whole-circuit benches |
 | rtl/ | Calibration logic and its co-simulation wrapper |
-| benches/ | ngspice decks named by the configuration, and the common whole-circuit bench |
+| model/ | Real-number model of the analog with the calibration logic inside, its bench, the typical block values for the logic bench, and the mismatch-draw script |
+| flow/ | Configuration, constraints and script that take the calibration logic through the stock OpenROAD flow, and its gate-level power bench |
+| benches/ | ngspice decks named by the configuration, the common whole-circuit bench, the model's block benches and driver (benches/model), and the logic bench (benches/logic) |
 | meas/ | ngspice control scripts that turn waveforms into figures |
 | signoff/ | fumsine.toml (the whole circuit, with the extracted array), fumsine_array.toml (the drawn array alone), fumsine_crossings.toml (the calibration's need at crossed corners), the copies of the locked limits, and pending |
 | tests/ | Known-answer cases for the measurements and the extraction script, logic benches, planted faults |

@@ -39,8 +39,23 @@ tests/logic holds the self-checking Icarus bench of the calibration logic
 and the bench of its co-simulation wrapper, run by `make test-logic` at
 several step counts and once under Verilator.
 
+The logic bench of the sign-off (benches/logic/run.tcl, rows logic_bench
+and logic_reset) runs two more:
+
+| Bench | Simulator | Checks |
+|---|---|---|
+| fumsine_cal_model_tb | Verilator | The logic inside the model with model/params_tt.txt: the held code and sat against the largest code whose settled outn still reads above vref, at load currents of 0.85, 1 and 1.2 times and iref of 9.5, 10 and 10.5 uA, both rails, en dropped mid-search, and a clock stopped for 1 us mid-search; prints failures |
+| fumsine_cal_reset_tb | Icarus | Every output known at every clock edge and output change from the first low en on, through a calibration, en dropped mid-search and a stopped clock; prints reset_unknowns |
+
 ## Planted faults
 
 tests/faults holds patches that the sign-off's fault check applies to a
 copy of the project. Each one's first lines say that it is a deliberate test
 bug.
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| trim_leg_count.patch | the 16-unit trim leg built with 12 fingers | trim_step |
+| tail_unit_line.patch | tap 0's tail unit on gate line g1 in the schematic and the layout alike | model_sfdr, after a new extraction |
+| sat_wrong_side.patch | sat taken on the wrong side of the last decision | logic_bench |
+| array_gate_line.patch | one g2 unit of the layout on line g3 (fumsine_array.toml) | lvs |
