@@ -67,8 +67,10 @@ proc signoff_sim {args} {
 # block values at each corner, and the kit's mismatch runs at tt; runs
 # left by an earlier call from the same circuits and benches are taken again
 file mkdir $out
-set sources [lsort [concat [glob -directory $root spice *.spice] [glob -directory $root layout *.tcl] \
-                        [glob -directory [file join $root benches model] *] [glob -directory $root meas model_*.ctl] \
+set sources [lsort [concat [glob -directory [file join $root spice] *.spice] \
+                        [glob -directory [file join $root layout] *.tcl] \
+                        [glob -directory [file join $root benches model] *] \
+                        [glob -directory [file join $root meas] model_*.ctl] \
                         [file join $root signoff fumsine.toml]]]
 set digest [lindex [exec sh -c "cat [join $sources] | md5sum"] 0]
 set stamp [file join $out blocks_digest]
