@@ -108,7 +108,7 @@ register steps once every 16 clocks, on a clock divided from clk. Six steps
 are left for the coefficient generator to settle, and then each of the six
 bits takes three steps, MSB first. The bit is set at the start of its first
 step, the comparator's sampling switches open three clocks before the end
-of its third step, the strobe follows two clocks later, and the decision is
+of its third step, the strobe follows one clock later, and the decision is
 registered at the step edge. A comparator output of 1 (outn above vref)
 keeps the bit. After the sixth decision the code is held, the half-LSB leg
 turns on and done rises. Three clocks later run releases the counter, so
@@ -143,11 +143,11 @@ Timing
      - 3
      - 9.4 ns
    * - sampling switches open to strobe
+     - 1
+     - 3.1 ns
+   * - strobe to the step edge that registers the decision
      - 2
      - 6.3 ns
-   * - strobe to the step edge that registers the decision
-     - 3
-     - 9.4 ns
 
 The step clock leaves the divider late (up to 2 ns after its clk edge at
 the slow corner), so done and the step's measuring state are taken over
@@ -162,7 +162,13 @@ table's first line, on a clean clone. Corners: tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C),
 vccd equal to vdda, 1 pF a side, iref 10 uA through 10 Mohm and vref
 through 1 kohm. Mismatch runs use fixed seeds at tt. Minimum and maximum
-run over the corners and the mismatch samples of each row.
+run over the corners and the mismatch samples of each row. In the last
+column, "schematic" is the sign-off's word for a run in which not every
+cell is extracted: the array is extracted in every whole-circuit and model
+row, and the other blocks run from their schematics. The logic and flow
+rows simulate no corner and are filed under tt. The need rows of the
+crossed corners stay unmet after three recorded attempts (doc/design_notes.rst,
+Trim span against the need).
 
 .. include:: datasheet_rows.rst
 
@@ -180,7 +186,7 @@ run.
 
 The images at the 15th and 17th harmonics are not cancelled by the taps.
 At 20 MHz the output pole (1.5 kohm on 1.15 pF, 92 MHz) takes them to
-IMAGES20, and at 5 MHz, where the pole does little, to IMAGES5.
+-32.8 to -34.5 dBc (H15) and -34.9 to -36.6 dBc (H17) over the three corners, and at 5 MHz, where the pole does little, to -25.3 to -26.1 dBc (H15) and -26.8 to -27.7 dBc (H17).
 
 Amplitude before and after trim
 -------------------------------
@@ -219,9 +225,9 @@ benches at the same corner (benches/model), run by the model bench:
      - offset: the comparator through its real source impedances
 
 At tt the model bench held code 26, as the transistors do in sine20, and
-gave a 20 MHz fundamental of MODEL_FUND mV against TRANS_FUND mV from the
-transistor tone at that code, with an SFDR of MODEL_SFDR dBc against
-TRANS_SFDR dBc (model_agreement, MODEL_ERROR dB; RUN_NAME). The model's
+gave a 20 MHz fundamental of 391.5 mV against 391.3 mV from the
+transistor tone at that code, with an SFDR of 70.9 dBc against
+70.2 dBc (model_agreement, 0.67 dB; the CI run of commit 85e5400). The model's
 SFDR is set by H5 (-70.9 dBc) and the transistors' by H3 (-70.2 dBc);
 the model's H3 reads -74.7 dBc. A model of the static currents alone read
 9 dB high, and the switch gates' feedthrough charge makes up the
@@ -239,7 +245,7 @@ Area
 
 The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml). The
 routed calibration logic is 1717 um² of cells in a 70.0 by 70.0 um
-block (flow bench, RUN_NAME). The drive, bias, loads and comparator are not drawn. The
+block (flow bench, the CI run of commit 85e5400). The drive, bias, loads and comparator are not drawn. The
 sum of their device footprints, (W + 1 um) by (L + 1 um) a device, and of
 their kit cells is 12 400 um², and scaled by the array's own ratio of drawn
 area to footprint (5.3) it is 65 400 um², most of it the bias's long trim
@@ -253,4 +259,33 @@ legs (doc/plots/area_estimate.tcl). The IP is then estimated at 30 800 to
 Supply current
 --------------
 
-SUPPLY_TEXT
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Every transistor of the IP but the logic's flops, 20 MHz tone, vdda and vccd
+     - sine20, the CI run of commit 85e5400
+     - 0.668
+     - 0.607
+     - 0.746
+     - mA
+   * - Routed calibration logic at 320 MHz, tt Liberty, activity of one calibration
+     - flow bench, the CI run of commit 85e5400
+     - 0.28
+     -
+     -
+     - mA (estimate)
+
+The transistor runs co-simulate the calibration logic from its RTL, so its
+flops draw nothing there; its kit input and output buffers do. The flow's
+power report for the routed logic gives 503 uW at 1.8 V, 47 %
+of it in the clock tree, with the switching activity of one calibration from
+a gate-level run of the routed netlist. After done the prescaler stops but
+the clock still reaches every clk flop, so the logic's share during the
+tone is at most that figure, and the IP draws at most about 0.95 mA
+at tt at 20 MHz.

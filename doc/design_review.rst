@@ -126,7 +126,8 @@ states plainly that nothing covers it yet.
        corner.
      - model_agreement: the model bench runs the block benches at tt,
        the model's calibration and tone, and a transistor tone at the code
-       that the model held (MODEL_AGREEMENT). Without the feedthrough
+       that the model held (0.67 dB at tt in the CI run of commit 85e5400:
+       model 70.87 dBc, transistors 70.20 dBc, both at code 26). Without the feedthrough
        charge the model read 9 dB high (doc/design_notes.rst, Model).
        model_sfdr and the planted fault tail_unit_line hold the model's
        own SFDR.
@@ -154,9 +155,11 @@ states plainly that nothing covers it yet.
        comparator's offset search cut its runs from 3045 s to 1042 s.
        Still open, out of reach after three recorded attempts: the CI run
        of commit 98eee47 took 439 core-minutes against 200 (68 minutes of
-       wall time on 8 cores). The 27 whole-circuit runs alone take about
-       198 core-minutes at the cost of sine20 at tt (doc/design_notes.rst,
-       Whole-circuit CPU against the limit).
+       wall time on 8 cores), and that of commit 85e5400, with the model,
+       logic and flow benches added, 386 core-minutes (68 minutes). The
+       27 whole-circuit runs alone take about 198 core-minutes at the cost
+       of sine20 at tt (doc/design_notes.rst, Whole-circuit CPU against
+       the limit).
      - .ci/run prints the CPU of make test and of each bench's ngspice
        runs; the README records both and sine20's CPU before and after;
        signoff/pending lists ci_cpu.
@@ -182,7 +185,7 @@ states plainly that nothing covers it yet.
      - The README and the datasheet say so beside the figure, and add
        the flow's power estimate for the routed logic at tt and 320 MHz
        with the activity of one calibration from its gate-level netlist
-       (FLOW_POWER).
+       (503 uW, 0.28 mA at 1.8 V, in the CI run of commit 85e5400).
      - flow bench (flow.power_uw, printed and not judged); supply_current
        for the transistors.
    * - F4

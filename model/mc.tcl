@@ -105,24 +105,68 @@ proc values_of {runs entry} {
     return $numbers
 }
 
+# A deviation that every tap or every edge of a sample shares only scales
+# or shifts the tone, so each sample's deviations are split into their
+# mean over the taps or edges and what is left of each, and the two parts
+# are drawn apart.
+proc split_spread {table keys} {
+    upvar $table values
+    set samples [llength [dict get $values [lindex $keys 0]]]
+    set commons {}
+    set residuals [dict create]
+    for {set sample 0} {$sample < $samples} {incr sample} {
+        set deviations {}
+        foreach key $keys { lappend deviations [lindex [dict get $values $key] $sample] }
+        set common [expr {[tcl::mathop::+ {*}$deviations] / double([llength $keys])}]
+        lappend commons $common
+        foreach key $keys deviation $deviations { dict lappend residuals $key [expr {$deviation - $common}] }
+    }
+    set result [dict create common [lindex [spread $commons] 1]]
+    foreach key $keys { dict set result $key [lindex [spread [dict get $residuals $key]] 1] }
+    return $result
+}
+
 set report [open [file join $out sigmas.txt] w]
 puts $report "# unit spreads from $samples kit mismatch runs of the block benches at tt"
+
+# tap gains over ix, relative to their mean; each sample's ix points follow
+# its own trim legs, so the gain is what spreads
+set deviations [dict create]
 for {set tap 0} {$tap < 8} {incr tap} {
-    # each sample's ix points follow its own trim legs, so the tap's gain
-    # over ix is what spreads
     set gains {}
     foreach run $runs {
         lappend gains [expr {[dict get $run "tap_current $tap 2"] / [dict get $run "array_ix 2 0"]}]
     }
-    lassign [spread $gains] mean sigma
-    set tap_sigma($tap) [expr {$sigma / $mean}]
+    lassign [spread $gains] mean
+    foreach gain $gains { dict lappend deviations $tap [expr {$gain / $mean - 1.0}] }
+}
+set tap_spread [split_spread deviations {0 1 2 3 4 5 6 7}]
+puts $report "tap_current common relative [dict get $tap_spread common]"
+for {set tap 0} {$tap < 8} {incr tap} {
+    set tap_sigma($tap) [dict get $tap_spread $tap]
     puts $report "tap_current $tap relative $tap_sigma($tap)"
+}
+set tap_common [dict get $tap_spread common]
+
+# edge delays, against their mean over the samples
+set deviations [dict create]
+set keys {}
+for {set tap 0} {$tap < 8} {incr tap} {
     for {set edge 0} {$edge < 4} {incr edge} {
-        lassign [spread [values_of $runs "edge_delay $tap $edge"]] mean sigma
-        set edge_sigma($tap,$edge) $sigma
-        puts $report "edge_delay $tap $edge seconds $sigma"
+        set delays [values_of $runs "edge_delay $tap $edge"]
+        lassign [spread $delays] mean
+        foreach delay $delays { dict lappend deviations "$tap,$edge" [expr {$delay - $mean}] }
+        lappend keys "$tap,$edge"
     }
 }
+set edge_spread [split_spread deviations $keys]
+puts $report "edge_delay common seconds [dict get $edge_spread common]"
+foreach key $keys {
+    set edge_sigma($key) [dict get $edge_spread $key]
+    puts $report "edge_delay [string map {, { }} $key] seconds $edge_sigma($key)"
+}
+set edge_common [dict get $edge_spread common]
+
 set middle [expr {[dict size [dict filter [lindex $runs 0] key {load_v *}]] / 2}]
 foreach side {0 1} {
     lassign [spread [values_of $runs "load_current $side $middle"]] mean sigma
@@ -153,15 +197,17 @@ close $report
 
 # one draw's values
 proc draw {values} {
-    global tap_sigma edge_sigma load_sigma offset_sigma leg_sigma
+    global tap_sigma tap_common edge_sigma edge_common load_sigma offset_sigma leg_sigma
+    set tap_shared [expr {$tap_common * [normal]}]
+    set edge_shared [expr {$edge_common * [normal]}]
     for {set tap 0} {$tap < 8} {incr tap} {
-        set scale [expr {1.0 + $tap_sigma($tap) * [normal]}]
+        set scale [expr {1.0 + $tap_shared + $tap_sigma($tap) * [normal]}]
         for {set point 0} {[dict exists $values "tap_current $tap $point"]} {incr point} {
             dict set values "tap_current $tap $point" [expr {$scale * [dict get $values "tap_current $tap $point"]}]
         }
         for {set edge 0} {$edge < 4} {incr edge} {
             dict set values "edge_delay $tap $edge" \
-                [expr {[dict get $values "edge_delay $tap $edge"] + $edge_sigma($tap,$edge) * [normal]}]
+                [expr {[dict get $values "edge_delay $tap $edge"] + $edge_shared + $edge_sigma($tap,$edge) * [normal]}]
         }
     }
     foreach side {0 1} {

@@ -11,6 +11,8 @@ if {$argc < 3} {
     puts stderr "usage: tclsh doc/plots/rows.tcl OUTPUT.rst RUN CONFIG=SPEC_FOLDER..."
     exit 2
 }
+package require csv
+
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lassign $argv output run
 set pairs [lrange $argv 2 end]
@@ -75,7 +77,7 @@ foreach pair $pairs {
     set lines [split [string trim [read_text [file join $folder values.csv]]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$folder/values.csv: unexpected header" }
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] row where value unit netlist
+        lassign [csv::split $line] row where value unit netlist
         if {![string is double -strict $value]} { fail "$folder/values.csv: $line" }
         dict lappend values $row [list $where $value $netlist]
     }
@@ -96,7 +98,7 @@ foreach pair $pairs {
                 lassign $entry where value netlist
                 lappend numbers $value
                 if {$where eq "tt"} { set typical [format %.4g $value] }
-                lappend places [regsub { sample \d+$} $where " mismatch"]
+                lappend places [regsub {^tt sample \d+$|^tt, sigma of \d+ samples$} $where "tt mismatch"]
                 lappend netlists $netlist
             }
             set minimum [format %.4g [tcl::mathfunc::min {*}$numbers]]

@@ -36,16 +36,15 @@ until the full-scale drop across a load equals a supply-referred reference.
 
 ## Results
 
-All figures below come from the CI run of commit 98eee47 on a clean clone
-(`.ci/run` with an empty HOME, 2026-12-20), which exited 0. Its figures
-are those of the CI run of commit c44e543 but for the comparator's, whose
-offset search now runs with a 50 ps step limit, and flatness, now run with
-a 1 ns limit (doc/design_notes.rst, Simulation). fumsine.toml
-ended SIGNOFF OPEN: every transistor row is met, and its open items are the
-model, logic and flow rows listed in signoff/pending. fumsine_array.toml
-ended SIGNOFF PASS. fumsine_crossings.toml ended SIGNOFF OPEN on its two
-need rows, listed in signoff/pending as out of reach with their best
-figures.
+All figures below come from the CI run of commit 85e5400 on a clean clone
+(`.ci/run` with an empty HOME, 2026-12-21), which exited 0. fumsine.toml
+ended SIGNOFF PASS, with every row met and its three planted faults
+caught. fumsine_array.toml ended SIGNOFF PASS. fumsine_crossings.toml ended
+SIGNOFF OPEN on its two need rows, listed in signoff/pending as out of
+reach with their best figures. Every transistor figure equals that of the
+CI run of commit 98eee47: the calibration logic now takes the step state
+into its clock domain (doc/design_notes.rst, Step clock late against the
+clk domain), which moves run three clocks after done and no figure.
 
 Netlist: every whole-circuit bench simulates the array (coefficient
 generator and tap switches) from its drawn layout, extracted for
@@ -55,7 +54,11 @@ calibration interface) are simulated from their schematics with junction
 areas and estimated wire loads. The signoff tool labels such rows "met on
 the schematic", because not every cell is extracted. "Worst" is the worst
 value over the corners tt, ss_cold and ff_hot, or over the 8 or 30
-fixed-seed mismatch samples at tt where the row has samples.
+fixed-seed mismatch samples at tt where the row has samples. The model
+rows come from the model bench at tt: the model's values are taken from
+block benches on the same netlists, and its figure is compared with a
+transistor tone of the same blocks. The logic rows come from RTL (Verilator
+and Icarus) and from the logic routed by the stock flow.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -69,12 +72,16 @@ fixed-seed mismatch samples at tt where the row has samples.
 | Enable to done at the 20 MHz setting | at most 2 us | 1.206 us | ss_cold | schematic, extracted array |
 | Flatness from 1 to 20 MHz | at most 1 dB | 0.25 dB | ss_cold | schematic, extracted array |
 | Supply current at 1.8 V, 20 MHz (without the logic's flops, see below) | at most 3 mA | 0.67 mA | tt | schematic, extracted array |
-| Model SFDR against the transistors | at most 3 dB | not measured | | model not built |
+| Model SFDR against the transistors (model_agreement) | at most 3 dB | 0.67 dB (model 70.87 dBc, transistors 70.20 dBc, both at code 26) | tt | model from block benches on the schematic with the extracted array; transistor tone on the same |
 | Trim span each side of mid-code | at least 20 % | 22.73 % | ss_cold | schematic, extracted array |
 | Largest trim step | at most 1 % | 0.970 % | tt | schematic, extracted array |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.24 mV | tt | schematic |
 | Coefficient generator overshoot | at most 5 % | 0.0066 % | ff_hot | schematic, extracted array |
-| Logic bench, reset test, setup and hold slack, routing | | not measured | | not built |
+| Logic bench around the model (logic_bench) | no failure | 0 failures | tt values | RTL in Verilator, model with model/params_tt.txt |
+| Unknown outputs after reset (logic_reset) | none | 0 | | RTL in Icarus |
+| Setup slack, slow and fast Liberty, 5 % derate (logic_setup_slack) | at least 0 ns | 0.028 ns | slow | routed logic, stock flow |
+| Hold slack, slow and fast Liberty, 5 % derate (logic_hold_slack) | at least 0 ns | 0.119 ns | fast | routed logic, stock flow |
+| Routing and DRC violations (logic_route) | none | 0 | | routed logic, stock flow |
 | SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.9 dBc | ff_hot | schematic, extracted array |
 | Calibrated amplitude within 1.5 % (stretch) | 394 to 406 mV | 398.7 mV | ss_cold | schematic, extracted array |
 | Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 394.9 mV | tt sample 8 | schematic, extracted array |
@@ -82,10 +89,14 @@ fixed-seed mismatch samples at tt where the row has samples.
 The supply current covers every transistor of the IP except the
 calibration logic's flops: the logic is co-simulated from its RTL under
 d_cosim and draws nothing in the run; its kit input and output buffers do.
-The flow's power estimate is to come with the logic's flow.
+The flow bench estimates the routed logic at 503 uW at tt and 320 MHz
+(0.28 mA at 1.8 V, 47 % of it the clock tree), from the switching activity
+of one calibration in a gate-level run of the routed netlist, so the IP
+draws at most about 0.95 mA at tt at 20 MHz.
 
 The project's own rows in signoff/fumsine.toml hold the blocks to their
-budgets, and all were met in the same run: calibration with iref 9.5 uA at
+budgets, and all were met in the same run: the model's own SFDR at tt was
+70.87 dBc (model_sfdr, at least 60); calibration with iref 9.5 uA at
 ff_hot held code 49 and 391.2 mV, and with 10.5 uA at ss_cold code 9 and
 390.1 mV; the trim step stayed at or under 0.984 % over 8 mismatch samples;
 the coefficient generator settled to 0.1 LSB within 195 ns of enable
@@ -110,21 +121,27 @@ recorded attempts (doc/design_notes.rst, Trim span against the need).
 
 ### CPU
 
-`make test` took 4096 s of wall time and 26 355 s of CPU (439
-core-minutes) in the CI run of commit 98eee47, on an 8-core machine with
+`make test` took 4097 s of wall time and 23 170 s of CPU (386
+core-minutes) in the CI run of commit 85e5400, on an 8-core machine with
 the sign-off runs in parallel, against an aim of 30 minutes and a limit of
 200 core-minutes. The CPU limit is not met, and signoff/pending lists it
-as out of reach. The ngspice runs took 434.7 core-minutes of it: sine5
-11 461 s in 11 runs, sine20 6344 s in 11, flatness 2396 s in 3, the two
-iref benches 1122 s, the drive 2061 s in 11, the trim 1263 s in 25, the
-comparator 1042 s in 33, array_tone 197 s in 3, need 153 s in 11 and
-cg_step 44 s in 3. On a machine with two cores this CI would run for over
-three and a half hours, past its limit of 120 minutes.
+as out of reach. The ngspice runs took 374.6 core-minutes of it: sine5
+9910 s in 11 runs, sine20 5010 s in 11, flatness 2224 s in 3, the drive
+1625 s in 11, the trim 1017 s in 25, the iref benches 891 s in 2, the
+comparator 811 s in 33, the model's block benches and transistor tone
+585 s in 14, array_tone 220 s in 3, need 134 s in 11 and cg_step 50 s in 3.
+The rest is the stock flow of the logic (250 s of wall time), the two
+Verilator builds of the model and its benches, the extraction and the
+three planted faults (330 s of wall time). On a machine with two cores
+this CI would run for over three hours, past its limit of 120 minutes.
+`make model-mc` ran on the same machine through most of this CI run, with
+three ngspice runs of its own at a time.
 
 The 27 whole-circuit runs that the rows need each calibrate over 384
 clocks of their own clock, and at the 440 s that sine20 at tt took alone
-(commit c44e543, the machine otherwise idle) they come to 198 core-minutes before any block bench (doc/design_notes.rst,
-Whole-circuit CPU against the limit). sine20 at tt took 902 s of CPU at
+(commit c44e543, the machine otherwise idle) they come to 198
+core-minutes before any block bench (doc/design_notes.rst, Whole-circuit
+CPU against the limit). sine20 at tt took 902 s of CPU at
 commit 5961871 and 431 s at commit 9f30631, two runs side by side on one
 machine (a cut of 2.09 times, from the clock gate, KLU and the shorter
 tone window; doc/design_notes.rst, Whole-circuit CPU); the later commit
@@ -133,9 +150,9 @@ step limit cut its 33 runs from 3045 s in the CI run of commit f9bd389
 (427 core-minutes in all) to 1042 s.
 
 CPU time on this shared machine grows with its load, so only runs started
-together compare closely. Totals of two CI runs compare only roughly:
-sine5, the same deck in both, took 9921 s in the CI run of f9bd389 and
-11 461 s in that of 98eee47.
+together compare closely. Totals of CI runs compare only roughly: sine5,
+the same deck in each, took 9921 s in the CI run of f9bd389, 11 461 s in
+that of 98eee47 and 9910 s in that of 85e5400.
 
 ## Running
 
