@@ -191,7 +191,64 @@ At 20 MHz the output pole (1.5 kohm on 1.15 pF, 92 MHz) takes them to
 Amplitude before and after trim
 -------------------------------
 
-AMPLITUDE_TEXT
+The search trims the full-scale drop across outn's load to the reference,
+so the amplitude before trim is set by the load's resistance and the
+coefficient generator's gain at code 32. The trim bench puts the drop at
+code 32 with iref 10 uA at 210.2 mV at tt, 230.8 mV at ss_cold and
+186.7 mV at ff_hot, that is +4.4 %, +14.7 % and -7.2 % against the
+201.3 mV that gives 400 mV (CI run of commit 85e5400), before the
+tolerance of iref (+-5 %) is added. After trim the 5 MHz fundamental of
+the transistor runs lies at 398.7 to 400.0 mV over the corners (-0.3 % to
+0.0 %) and at 394.9 to 403.5 mV over the mismatch run (-1.3 % to +0.9 %).
+At 20 MHz the output pole (92 MHz) takes the fundamental 2.2 % lower at
+every code (391.3 mV at tt).
+
+The model gives the same figures over many draws (make model-mc, commit
+af7a540, seed 1, no failure). Each corner's block values were drawn 1000
+times with the spreads of 20 kit mismatch runs of the block benches at tt
+(build/model-mc/sigmas.txt): each tap's gain, split into a part shared by
+all taps and one of its own, each gate edge's delay likewise, each load,
+the comparator's offset, and each trim leg. Every draw calibrated and
+played the 20 MHz tone at its held code and at code 32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error at code 32, mean and sigma
+     - Range at code 32
+     - Error after trim, mean and sigma
+     - Range after trim
+     - SFDR at 20 MHz, median and worst
+     - Within the function row and sfdr_20mhz
+   * - tt
+     - +2.41 %, 1.92 %
+     - -3.33 to +8.24 %
+     - -2.29 %, 0.63 %
+     - -4.35 to -0.59 %
+     - 62.3 dBc, 51.3 dBc
+     - 1000 of 1000
+   * - ss_cold
+     - +11.89 %, 2.19 %
+     - +4.43 to +18.59 %
+     - -2.72 %, 0.63 %
+     - -4.62 to -0.80 %
+     - 62.3 dBc, 53.4 dBc
+     - 1000 of 1000
+   * - ff_hot
+     - -8.63 %, 1.80 %
+     - -14.53 to -3.15 %
+     - -1.90 %, 0.63 %
+     - -3.57 to +0.47 %
+     - 62.0 dBc, 51.3 dBc
+     - 1000 of 1000
+
+Errors are against 400 mV peak-to-peak at 20 MHz, so the 2.2 % of the
+output pole sits in every figure after trim. No draw ended with sat. The
+model's SFDR over the draws (median 62.3 dBc at tt) reads lower than the 8
+transistor mismatch samples of sine20 (61.7 to 68.2 dBc), because what the
+taps and edges of one sample share beyond their mean is drawn as their
+own.
 
 .. image:: amplitude_draws.png
 
@@ -233,6 +290,33 @@ the model's H3 reads -74.7 dBc. A model of the static currents alone read
 9 dB high, and the switch gates' feedthrough charge makes up the
 difference (doc/design_notes.rst, Model). One calibration and tone take
 0.13 s of CPU in the model against about 440 s in the transistors.
+
+With each corner's own block values, the model gives these tones
+(make model-mc, commit af7a540), to set beside the transistor figures above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held code
+     - 20 MHz: fundamental, SFDR
+     - 5 MHz: fundamental, SFDR
+     - 1 MHz: fundamental, SFDR
+   * - tt
+     - 26
+     - 391.5 mV, 70.9 dBc
+     - 399.9 mV, 77.8 dBc
+     - 400.5 mV, 78.2 dBc
+   * - ss_cold
+     - 14
+     - 388.5 mV, 72.0 dBc
+     - 398.7 mV, 78.7 dBc
+     - 399.4 mV, 80.5 dBc
+   * - ff_hot
+     - 42
+     - 392.4 mV, 71.5 dBc
+     - 398.9 mV, 76.4 dBc
+     - 399.4 mV, 76.3 dBc
 
 The model leaves out the coefficient generator's settling after a trim
 change (the logic samples about 140 ns after every change, and the

@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 Each failure met while designing, with its cause and its fix. Figures come
 from schematic runs of the benches named, unless stated otherwise.
@@ -330,6 +330,27 @@ A model of static currents reads 9 dB high
    bench at tt (signoff sim model, commit 10ebf0a) and from its model run
    again on the same block values with the charges set to zero or the
    edges made equal by hand.
+
+DC sweep one point short
+   In 7 of the first 20 mismatch runs of the model's block benches, the
+   array bench's sweep of ix over five points gave four, and the bench
+   stopped, as it must on a short table. The stop value was the last point
+   itself, and rounding of the step put that point past it. Both sweeps of
+   the bench now stop a tenth of a step beyond their last point.
+
+Mismatch draws too pessimistic with every tap drawn alone
+   The first run of make model-mc drew each tap's gain and each gate
+   edge's delay on its own, with the spread of that value over 20 kit
+   mismatch runs of the block benches (1.4 to 2.0 % a tap, 5.5 to 6.6 ps an
+   edge). Its 20 MHz SFDR at tt had a median of 53.4 dBc over 1000 draws
+   (43.5 dBc at worst), against 61.7 to 68.2 dBc in the 8 transistor
+   mismatch samples of sine20. Most of each sample's deviation is shared by
+   all its taps (the input line's mirror, 1.64 %) or all its edges (the
+   drive's clock path, 5.8 ps), and a shared part only scales the tone or
+   shifts it in time. Each sample's deviations are now split into their
+   mean over the taps or edges and what is left of each (0.42 to 1.15 % a
+   tap, 0.7 to 1.6 ps an edge), and the two parts are drawn apart
+   (model/mc.tcl, commit af7a540).
 
 Simulation
 ----------

@@ -127,8 +127,9 @@ states plainly that nothing covers it yet.
      - model_agreement: the model bench runs the block benches at tt,
        the model's calibration and tone, and a transistor tone at the code
        that the model held (0.67 dB at tt in the CI run of commit 85e5400:
-       model 70.87 dBc, transistors 70.20 dBc, both at code 26). Without the feedthrough
-       charge the model read 9 dB high (doc/design_notes.rst, Model).
+       model 70.87 dBc, transistors 70.20 dBc, both at code 26). Without
+       the feedthrough charge the model read 9 dB high
+       (doc/design_notes.rst, Model).
        model_sfdr and the planted fault tail_unit_line hold the model's
        own SFDR.
    * - R3

@@ -37,20 +37,20 @@ foreach corner {tt ss_cold ff_hot} {
     close $channel
     close $out
     if {$count == 0} { fail "$path has no draws" }
-    lappend plots "'$data' using (0.25 * floor(\$1 / 0.25 + 0.5)):(1.0) smooth frequency with steps title '$corner, code 32'"
-    lappend plots "'$data' using (0.25 * floor(\$2 / 0.25 + 0.5)):(1.0) smooth frequency with steps lw 2 title '$corner, held code'"
+    lappend plots "'$data' using (0.25 * floor(\$1 / 0.25 + 0.5)):(1.0) smooth frequency with steps title '$corner, code 32' noenhanced"
+    lappend plots "'$data' using (0.25 * floor(\$2 / 0.25 + 0.5)):(1.0) smooth frequency with steps lw 2 title '$corner, held code' noenhanced"
 }
 
 set script [file join $dir amplitude.gp]
 set channel [open $script w]
 puts $channel "set terminal pngcairo size 720,420 font 'DejaVu Sans,9'
 set output '$output'
-set title 'Amplitude error at 20 MHz over the draws: $run' noenhanced
+set title \"Amplitude error of the 20 MHz tone over the draws\\n$run\" noenhanced
 set xlabel 'fundamental against 400 mV peak-to-peak (%), 0.25 % bins'
 set ylabel 'draws'
 set grid
 set key outside right
 plot [join $plots {, }]"
 close $channel
-if {[catch {exec gnuplot $script} message]} { fail "gnuplot: $message" }
+if {[catch {exec gnuplot $script 2>@1} message]} { fail "gnuplot: $message" }
 puts "amplitude plot: wrote $output"

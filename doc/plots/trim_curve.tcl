@@ -2,7 +2,7 @@
 # usage: tclsh doc/plots/trim_curve.tcl MC_FOLDER OUTPUT.png RUN
 #
 # Trim current into the array against code at tt, ss_cold and ff_hot, from
-# the block benches of make model-mc, relative to code 32.
+# the block benches of make model-mc.
 
 if {$argc != 3} {
     puts stderr "usage: tclsh doc/plots/trim_curve.tcl MC_FOLDER OUTPUT.png RUN"
@@ -33,23 +33,23 @@ foreach corner {tt ss_cold ff_hot} {
     set data [file join $dir trim_$corner.dat]
     set channel [open $data w]
     for {set code 0} {$code < 64} {incr code} {
-        puts $channel [format "%d %.4f" $code [expr {100.0 * ([dict get $current $code] / [dict get $current 32] - 1.0)}]]
+        puts $channel [format "%d %.5f" $code [expr {1e6 * [dict get $current $code]}]]
     }
     close $channel
-    lappend plots "'$data' using 1:2 with linespoints pt 7 ps 0.5 title '$corner'"
+    lappend plots "'$data' using 1:2 with linespoints pt 7 ps 0.4 title '$corner' noenhanced"
 }
 
 set script [file join $dir trim.gp]
 set channel [open $script w]
-puts $channel "set terminal pngcairo size 640,400 font 'DejaVu Sans,9'
+puts $channel "set terminal pngcairo size 720,420 font 'DejaVu Sans,9'
 set output '$output'
-set title 'Trim current against code: $run' noenhanced
+set title \"Trim current into the array\\n$run\" noenhanced
 set xlabel 'trim code (half-LSB leg off)'
-set ylabel 'ix against code 32 (%)'
+set ylabel 'ix (uA), iref 10 uA'
 set grid
 set key left top
 set xrange \[0:63\]
 plot [join $plots {, }]"
 close $channel
-if {[catch {exec gnuplot $script} message]} { fail "gnuplot: $message" }
+if {[catch {exec gnuplot $script 2>@1} message]} { fail "gnuplot: $message" }
 puts "trim plot: wrote $output"

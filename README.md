@@ -111,6 +111,21 @@ kit's KLayout deck and in Magic, LVS matched 154 devices and 23 ports,
 68.2 to 68.9 dBc over the three corners (at least 55). The cell is 83.2 by
 162.4 um, 13 522 um² (doc/array_layout.rst).
 
+The real-number model over mismatch draws (`make model-mc` at commit
+af7a540, outside CI, seed 1, 1000 draws at each of tt, ss_cold and ff_hot
+with the spreads of 20 kit mismatch runs of its block benches): every draw
+calibrated without sat, the 20 MHz fundamental after trim lay 0.63 % sigma
+about -2.3 % (the output pole's share) with the worst draw at -4.62 %, and
+the SFDR had a median of 62.3 dBc and a worst of 51.3 dBc, so every draw
+met the function row and sfdr_20mhz. Before trim, at code 32, the error was
++2.4 %, +11.9 % and -8.6 % at the three corners, with 1.8 to 2.2 % sigma
+(doc/datasheet.rst, Amplitude before and after trim).
+
+The calibration logic through the stock flow (flow bench, same CI run):
+1717 um² of cells in a 70.0 by 70.0 um block, setup slack 0.028 ns at the
+slow corner and 1.815 ns at the fast one, hold slack 0.227 ns and 0.119 ns,
+no DRC marker and no antenna violation.
+
 Crossed corners (fumsine_crossings.toml, schematic with the extracted
 array, 11 crossings of process, supply, temperature and the res and cap
 corners): the trim step stayed at or under 0.971 % (at most 1 %). The code
