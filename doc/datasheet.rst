@@ -157,18 +157,19 @@ edge, and only those two flops see the step clock's outputs.
 Characteristics
 ---------------
 
-Figures of the transistor rows come from the sign-off run named in the
-table's first line, on a clean clone. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C),
-vccd equal to vdda, 1 pF a side, iref 10 uA through 10 Mohm and vref
-through 1 kohm. Mismatch runs use fixed seeds at tt. Minimum and maximum
-run over the corners and the mismatch samples of each row. In the last
-column, "schematic" is the sign-off's word for a run in which not every
-cell is extracted: the array is extracted in every whole-circuit and model
-row, and the other blocks run from their schematics. The logic and flow
-rows simulate no corner and are filed under tt. The need rows of the
-crossed corners stay unmet after three recorded attempts (doc/design_notes.rst,
-Trim span against the need).
+Every row below comes from the CI run of commit 61ae038 on a clean clone
+(doc/plots/rows.tcl made the table from its sign-off tables). Corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff,
+1.98 V, 85 C, low R and C), vccd equal to vdda, 1 pF a side, iref 10 uA through
+10 Mohm and vref through 1 kohm. Mismatch runs use fixed seeds at tt.
+Minimum and maximum run over the corners and the mismatch samples of each
+row. In the last column, "schematic" is the sign-off's word for a run in
+which not every cell is extracted: the array is extracted in every
+whole-circuit and model row, and the other blocks run from their
+schematics. The
+logic and flow rows simulate no corner and are filed under tt. The need
+rows of the crossed corners stay unmet after three recorded attempts
+(doc/design_notes.rst, Trim span against the need).
 
 .. include:: datasheet_rows.rst
 
@@ -181,12 +182,15 @@ Spectra
 
 Each plot shows the last two periods of outp - outn and the harmonics of
 the last period, from the transistor run named in its title (schematic
-with the extracted array, tt). ``make`` writes the 20 MHz plot from its own
-run.
+with the extracted array, tt), whose figures equal those of the CI run.
+``make`` writes the 20 MHz plot from its own run.
 
 The images at the 15th and 17th harmonics are not cancelled by the taps.
 At 20 MHz the output pole (1.5 kohm on 1.15 pF, 92 MHz) takes them to
--32.8 to -34.5 dBc (H15) and -34.9 to -36.6 dBc (H17) over the three corners, and at 5 MHz, where the pole does little, to -25.3 to -26.1 dBc (H15) and -26.8 to -27.7 dBc (H17).
+-32.8 to -34.5 dBc (H15) and -34.9 to -36.6 dBc (H17) over the three
+corners, and at 5 MHz, where the pole does little, to -25.3 to -26.1 dBc
+(H15) and -26.8 to -27.7 dBc (H17), in the sine20 and sine5 runs of the
+same CI run.
 
 Amplitude before and after trim
 -------------------------------
@@ -196,14 +200,14 @@ so the amplitude before trim is set by the load's resistance and the
 coefficient generator's gain at code 32. The trim bench puts the drop at
 code 32 with iref 10 uA at 210.2 mV at tt, 230.8 mV at ss_cold and
 186.7 mV at ff_hot, that is +4.4 %, +14.7 % and -7.2 % against the
-201.3 mV that gives 400 mV (CI run of commit 85e5400), before the
+201.3 mV that gives 400 mV (CI run of commit 61ae038), before the
 tolerance of iref (+-5 %) is added. After trim the 5 MHz fundamental of
 the transistor runs lies at 398.7 to 400.0 mV over the corners (-0.3 % to
 0.0 %) and at 394.9 to 403.5 mV over the mismatch run (-1.3 % to +0.9 %).
 At 20 MHz the output pole (92 MHz) takes the fundamental 2.2 % lower at
 every code (391.3 mV at tt).
 
-The model gives the same figures over many draws (make model-mc, commit
+The model gives these figures over many draws (make model-mc, commit
 af7a540, seed 1, no failure). Each corner's block values were drawn 1000
 times with the spreads of 20 kit mismatch runs of the block benches at tt
 (build/model-mc/sigmas.txt): each tap's gain, split into a part shared by
@@ -283,8 +287,8 @@ benches at the same corner (benches/model), run by the model bench:
 
 At tt the model bench held code 26, as the transistors do in sine20, and
 gave a 20 MHz fundamental of 391.5 mV against 391.3 mV from the
-transistor tone at that code, with an SFDR of 70.9 dBc against
-70.2 dBc (model_agreement, 0.67 dB; the CI run of commit 85e5400). The model's
+transistor tone at that code, with an SFDR of 70.9 dBc against 70.2 dBc
+(model_agreement, 0.67 dB; the CI run of commit 61ae038). The model's
 SFDR is set by H5 (-70.9 dBc) and the transistors' by H3 (-70.2 dBc);
 the model's H3 reads -74.7 dBc. A model of the static currents alone read
 9 dB high, and the switch gates' feedthrough charge makes up the
@@ -321,19 +325,20 @@ With each corner's own block values, the model gives these tones
 The model leaves out the coefficient generator's settling after a trim
 change (the logic samples about 140 ns after every change, and the
 cg_step bench settles to 0.1 LSB within 100 ns), the comparator's
-decision time (registered three clocks after the strobe, against 1.85 ns)
+decision time (registered two clocks after the strobe, against 1.85 ns)
 and all noise.
 
 Area
 ----
 
-The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml). The
-routed calibration logic is 1717 um² of cells in a 70.0 by 70.0 um
-block (flow bench, the CI run of commit 85e5400). The drive, bias, loads and comparator are not drawn. The
-sum of their device footprints, (W + 1 um) by (L + 1 um) a device, and of
-their kit cells is 12 400 um², and scaled by the array's own ratio of drawn
-area to footprint (5.3) it is 65 400 um², most of it the bias's long trim
-legs (doc/plots/area_estimate.tcl). The IP is then estimated at 30 800 to
+The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml).
+The routed calibration logic is 1717 um² of cells in a 70.0 by 70.0 um
+block (flow bench, the CI run of commit 61ae038). The drive, bias, loads
+and comparator are not drawn. The sum of their device footprints,
+(W + 1 um) by (L + 1 um) a device, and of their kit cells is 12 400 um²,
+and scaled by the array's own ratio of drawn area to footprint (5.3) it
+is 65 400 um², most of it the bias's long trim legs
+(doc/plots/area_estimate.tcl). The IP is then estimated at 30 800 to
 83 800 um².
 
 .. image:: array_layout.png
@@ -353,23 +358,23 @@ Supply current
      - ff_hot
      - Unit
    * - Every transistor of the IP but the logic's flops, 20 MHz tone, vdda and vccd
-     - sine20, the CI run of commit 85e5400
+     - sine20, the CI run of commit 61ae038
      - 0.668
      - 0.607
      - 0.746
      - mA
    * - Routed calibration logic at 320 MHz, tt Liberty, activity of one calibration
-     - flow bench, the CI run of commit 85e5400
+     - flow bench, the CI run of commit 61ae038
      - 0.28
      -
      -
      - mA (estimate)
 
-The transistor runs co-simulate the calibration logic from its RTL, so its
-flops draw nothing there; its kit input and output buffers do. The flow's
-power report for the routed logic gives 503 uW at 1.8 V, 47 %
-of it in the clock tree, with the switching activity of one calibration from
+The transistor runs co-simulate the calibration logic from its RTL, so
+its flops draw nothing there; its kit input and output buffers do. The
+flow's power report for the routed logic gives 503 uW at 1.8 V, 47 % of
+it in the clock tree, with the switching activity of one calibration from
 a gate-level run of the routed netlist. After done the prescaler stops but
 the clock still reaches every clk flop, so the logic's share during the
-tone is at most that figure, and the IP draws at most about 0.95 mA
-at tt at 20 MHz.
+tone is at most that figure, and the IP draws at most about 0.95 mA at tt
+at 20 MHz.

@@ -126,7 +126,7 @@ states plainly that nothing covers it yet.
        corner.
      - model_agreement: the model bench runs the block benches at tt,
        the model's calibration and tone, and a transistor tone at the code
-       that the model held (0.67 dB at tt in the CI run of commit 85e5400:
+       that the model held (0.67 dB at tt in the CI run of commit 61ae038:
        model 70.87 dBc, transistors 70.20 dBc, both at code 26). Without
        the feedthrough charge the model read 9 dB high
        (doc/design_notes.rst, Model).
@@ -156,8 +156,8 @@ states plainly that nothing covers it yet.
        comparator's offset search cut its runs from 3045 s to 1042 s.
        Still open, out of reach after three recorded attempts: the CI run
        of commit 98eee47 took 439 core-minutes against 200 (68 minutes of
-       wall time on 8 cores), and that of commit 85e5400, with the model,
-       logic and flow benches added, 386 core-minutes (68 minutes). The
+       wall time on 8 cores), and that of commit 61ae038, with the model,
+       logic and flow benches added, 374 core-minutes (56 minutes). The
        27 whole-circuit runs alone take about 198 core-minutes at the cost
        of sine20 at tt (doc/design_notes.rst, Whole-circuit CPU against
        the limit).
@@ -186,7 +186,7 @@ states plainly that nothing covers it yet.
      - The README and the datasheet say so beside the figure, and add
        the flow's power estimate for the routed logic at tt and 320 MHz
        with the activity of one calibration from its gate-level netlist
-       (503 uW, 0.28 mA at 1.8 V, in the CI run of commit 85e5400).
+       (503 uW, 0.28 mA at 1.8 V, in the CI run of commit 61ae038).
      - flow bench (flow.power_uw, printed and not judged); supply_current
        for the transistors.
    * - F4

@@ -36,15 +36,17 @@ until the full-scale drop across a load equals a supply-referred reference.
 
 ## Results
 
-All figures below come from the CI run of commit 85e5400 on a clean clone
-(`.ci/run` with an empty HOME, 2026-12-21), which exited 0. fumsine.toml
-ended SIGNOFF PASS, with every row met and its three planted faults
-caught. fumsine_array.toml ended SIGNOFF PASS. fumsine_crossings.toml ended
-SIGNOFF OPEN on its two need rows, listed in signoff/pending as out of
-reach with their best figures. Every transistor figure equals that of the
-CI run of commit 98eee47: the calibration logic now takes the step state
-into its clock domain (doc/design_notes.rst, Step clock late against the
-clk domain), which moves run three clocks after done and no figure.
+All figures below come from the CI run of commit 61ae038 on a clean clone
+(`.ci/run` with an empty HOME, 2026-12-21), which exited 0. The CI run of
+commit 85e5400, whose circuits, benches and logic are the same, gave every
+figure to the same digits. fumsine.toml ended SIGNOFF PASS, with every row
+met and its three planted faults caught. fumsine_array.toml ended SIGNOFF
+PASS. fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows,
+listed in signoff/pending as out of reach with their best figures. Every
+transistor figure equals that of the CI run of commit 98eee47: the
+calibration logic now takes the step state into its clock domain
+(doc/design_notes.rst, Step clock late against the clk domain), which
+moves run three clocks after done and no figure.
 
 Netlist: every whole-circuit bench simulates the array (coefficient
 generator and tap switches) from its drawn layout, extracted for
@@ -136,21 +138,20 @@ recorded attempts (doc/design_notes.rst, Trim span against the need).
 
 ### CPU
 
-`make test` took 4097 s of wall time and 23 170 s of CPU (386
-core-minutes) in the CI run of commit 85e5400, on an 8-core machine with
-the sign-off runs in parallel, against an aim of 30 minutes and a limit of
-200 core-minutes. The CPU limit is not met, and signoff/pending lists it
-as out of reach. The ngspice runs took 374.6 core-minutes of it: sine5
-9910 s in 11 runs, sine20 5010 s in 11, flatness 2224 s in 3, the drive
-1625 s in 11, the trim 1017 s in 25, the iref benches 891 s in 2, the
-comparator 811 s in 33, the model's block benches and transistor tone
-585 s in 14, array_tone 220 s in 3, need 134 s in 11 and cg_step 50 s in 3.
-The rest is the stock flow of the logic (250 s of wall time), the two
-Verilator builds of the model and its benches, the extraction and the
-three planted faults (330 s of wall time). On a machine with two cores
-this CI would run for over three hours, past its limit of 120 minutes.
-`make model-mc` ran on the same machine through most of this CI run, with
-three ngspice runs of its own at a time.
+`make test` took 3369 s of wall time and 22 481 s of CPU (374
+core-minutes) in the CI run of commit 61ae038, on an 8-core machine with
+the sign-off runs in parallel and nothing else running, against an aim of
+30 minutes and a limit of 200 core-minutes. The CPU limit is not met, and
+signoff/pending lists it as out of reach. The ngspice runs took 363.2
+core-minutes of it: sine5 9373 s in 11 runs, sine20 5344 s in 11,
+flatness 1977 s in 3, the drive 1500 s in 11, the trim 1005 s in 25, the
+iref benches 856 s in 2, the comparator 826 s in 33, the model's block
+benches and transistor tone 564 s in 14, array_tone 187 s in 3, need
+121 s in 11 and cg_step 37 s in 3. The rest is the stock flow of the logic
+(174 s of wall time), the Verilator builds of the model and its benches,
+the extraction and the three planted faults (309 s of wall time). On a
+machine with two cores this CI would run for over three hours, past its
+limit of 120 minutes.
 
 The 27 whole-circuit runs that the rows need each calibrate over 384
 clocks of their own clock, and at the 440 s that sine20 at tt took alone
@@ -167,7 +168,8 @@ step limit cut its 33 runs from 3045 s in the CI run of commit f9bd389
 CPU time on this shared machine grows with its load, so only runs started
 together compare closely. Totals of CI runs compare only roughly: sine5,
 the same deck in each, took 9921 s in the CI run of f9bd389, 11 461 s in
-that of 98eee47 and 9910 s in that of 85e5400.
+that of 98eee47, 9910 s in that of 85e5400 (with make model-mc running
+beside it) and 9373 s in that of 61ae038.
 
 ## Running
 
