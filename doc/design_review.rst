@@ -7,7 +7,8 @@ and the specification. No circuit was simulated in either review. The first
 whole circuit was then reviewed from its netlists, waveforms and spectra
 and from runs of sine20 outside CI, at tt and at crossings of the
 specification's ranges; its findings carry the IDs F1 to F5. F6 came
-from the first run of the logic through the stock flow. Each
+from the first run of the logic through the stock flow, and F7 from a
+reading of the model's block benches. Each
 finding below was checked against the plan, and the plan or the design was
 fixed. The last column names the test or run that covers the finding, or
 states plainly that nothing covers it yet.
@@ -217,3 +218,19 @@ states plainly that nothing covers it yet.
      - logic_setup_slack and logic_hold_slack (flow bench); the Icarus and
        Verilator benches in tests/logic check the new sample window and
        run; logic_bench.
+   * - F7
+     - A reading of the model's block benches at the end of their first
+       landing found three things that the rest of the project does not
+       do. The array and charge benches drive the array's gates from
+       ideal ramps that copy the drive's measured delays and slews, and
+       the output, trim and array benches set the trim and gate pins from
+       ideal sources, where the whole circuit has the drive and the
+       logic's kit buffers. The array bench's slope and steering tables
+       and the output bench's capacitance (Im(1/Z)/w at 2 MHz) are
+       worked out inside the decks, with no known-answer case. The edges
+       bench repeats the switch-gate load of the drive bench.
+     - minor
+     - Not fixed yet; listed in signoff/pending as model_benches. The
+       model bench's transistor tone drives the array from the real drive
+       and logic buffers, and the model agrees with it within 0.67 dB.
+     - model_agreement only; no test covers the three points themselves.

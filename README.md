@@ -91,7 +91,7 @@ and Icarus) and from the logic routed by the stock flow.
 The supply current covers every transistor of the IP except the
 calibration logic's flops: the logic is co-simulated from its RTL under
 d_cosim and draws nothing in the run; its kit input and output buffers do.
-The flow bench estimates the routed logic at 503 uW at tt and 320 MHz
+The flow bench of the same CI run estimates the routed logic at 503 uW at tt and 320 MHz
 (0.28 mA at 1.8 V, 47 % of it the clock tree), from the switching activity
 of one calibration in a gate-level run of the routed netlist, so the IP
 draws at most about 0.95 mA at tt at 20 MHz.
@@ -107,11 +107,13 @@ error of 4.1 ps or less over mismatch and its tap edges within 2.5 ps of
 the grid, and drew at most 219 uA from vccd; the comparator's offset
 without mismatch stayed within 0.13 mV and it decided within 1.85 ns.
 
-The drawn array (fumsine_array.toml, extracted layout): DRC clean in the
-kit's KLayout deck and in Magic, LVS matched 154 devices and 23 ports,
-1512 fF of wiring capacitance, and the array_tone row gave an SFDR of
-68.2 to 68.9 dBc over the three corners (at least 55). The cell is 83.2 by
-162.4 um, 13 522 um² (doc/array_layout.rst).
+The drawn array (fumsine_array.toml, extracted layout, same CI run): DRC
+clean in the kit's KLayout deck and in Magic, LVS matched, the planted
+layout fault caught, and the array_tone row gave an SFDR of 68.2 to
+68.9 dBc over the three corners (at least 55). The cell is 83.2 by
+162.4 um, 13 522 um². LVS matched 154 devices and 23 ports, with 1512 fF
+of wiring capacitance, in the CI run of commit c44e543
+(doc/array_layout.rst).
 
 The real-number model over mismatch draws (`make model-mc` at commit
 af7a540, outside CI, seed 1, 1000 draws at each of tt, ss_cold and ff_hot
@@ -128,8 +130,8 @@ The calibration logic through the stock flow (flow bench, same CI run):
 slow corner and 1.815 ns at the fast one, hold slack 0.227 ns and 0.119 ns,
 no DRC marker and no antenna violation.
 
-Crossed corners (fumsine_crossings.toml, schematic with the extracted
-array, 11 crossings of process, supply, temperature and the res and cap
+Crossed corners (fumsine_crossings.toml in the same CI run, schematic
+with the extracted array, 11 crossings of process, supply, temperature and the res and cap
 corners): the trim step stayed at or under 0.971 % (at most 1 %). The code
 that meets the reference lies from 11.3 to 62.47 with iref at 9.5 uA and
 from 0.43 to 46.8 with 10.5 uA, against 1 to 62: both rows miss by half a
