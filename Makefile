@@ -37,7 +37,7 @@ $(COSIM): rtl/fumsine_cal.sv rtl/fumsine_cal_cosim.sv
 # main job: typical 20 MHz run and its plot
 sine20: setup $(COSIM) extract
 	signoff sim signoff/fumsine.toml sine20 --corner tt --samples 0 --out build/signoff/main
-	tclsh doc/plots/tone.tcl sine20 50 40 build/signoff/main/spec/sine20/tt doc/sine20_tt.png "make, signoff sim sine20 --corner tt, schematic with the extracted array"
+	tclsh doc/plots/tone.tcl sine20 50 40 build/signoff/main/spec/sine20/tt doc/sine20_tt.png "make, signoff sim sine20 --corner tt, schematic with the extracted array" 1381.25
 
 # drawn array, from the kit's device generators
 layout: build/layout/fumsine_array.gds

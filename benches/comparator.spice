@@ -3,6 +3,8 @@ comparator offset, decision time and supply current
 .param vin1=0 vin2=0 vin3=0 vin4=0
 * gear, because trapezoidal integration rings on the vref pin while the switches are open
 .option method=gear
+* the kit's mismatch switch, set in the header of every mismatch sample
+.csparam mismatch_run = {MC_MM_SWITCH}
 
 vvdda vdda 0 {vdd}
 vvccd vccd 0 {vccd}
@@ -62,6 +64,12 @@ repeat 14
   source $ROOT/meas/offset_bracket.ctl
 end
 echo "offset_mv = $&offset_mv"
+
+* A mismatch sample feeds only the offset's sigma, so it ends here: the
+* decision-time run at a 10 ps step limit was 40 % of a sample's CPU.
+if mismatch_run > 0
+  quit 0
+end
 
 * decision time and supply current, 1 mV either side of the trip point
 setplot const

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS SFDR_LIMIT_DB RUN_FOLDER OUTPUT.png RUN
+# usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS SFDR_LIMIT_DB RUN_FOLDER OUTPUT.png RUN ?END_NS?
 
-if {$argc != 6} {
-    puts stderr "usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS SFDR_LIMIT_DB RUN_FOLDER OUTPUT.png RUN"
+if {$argc != 6 && $argc != 7} {
+    puts stderr "usage: tclsh doc/plots/tone.tcl BENCH PERIOD_NS SFDR_LIMIT_DB RUN_FOLDER OUTPUT.png RUN ?END_NS?"
     exit 2
 }
-lassign $argv bench period limit folder output run
+lassign $argv bench period limit folder output run end_ns
 
 proc fail {message} {
     global bench
@@ -19,6 +19,9 @@ if {![string is double -strict $period] || $period <= 0} {
 if {![string is double -strict $limit] || $limit <= 0} {
     fail "the SFDR limit must be a positive number of dB"
 }
+if {$end_ns ne "" && (![string is double -strict $end_ns] || $end_ns <= 0)} {
+    fail "the end must be a positive number of ns"
+}
 set wave [file join $folder ${bench}_wave]
 set spectrum [file join $folder ${bench}_spectrum.txt]
 foreach path [list $wave $spectrum] {
@@ -27,7 +30,8 @@ foreach path [list $wave $spectrum] {
     }
 }
 
-# last two periods of the waveform, in ns and mV
+# two periods of the waveform that end at END_NS, or at the end of the
+# run, in ns and mV
 set handle [open $wave r]
 set samples {}
 while {[gets $handle line] >= 0} {
@@ -40,6 +44,12 @@ if {[llength $samples] < 200} {
     fail "too few samples in $wave"
 }
 set end [lindex $samples end-1]
+if {$end_ns ne ""} {
+    if {1e-9 * $end_ns > $end * (1 + 1e-9)} {
+        fail "the run ends before $end_ns ns"
+    }
+    set end [expr {1e-9 * $end_ns}]
+}
 set start [expr {$end - 2e-9 * $period}]
 
 # harmonic levels as printed by ngspice: index, the plot's scale, value
@@ -62,7 +72,7 @@ file mkdir $dir
 set data [file join $dir wave.dat]
 set handle [open $data w]
 foreach {time value} $samples {
-    if {$time >= $start} {
+    if {$time >= $start && $time <= $end * (1 + 1e-12)} {
         puts $handle [format "%.4f %.4f" [expr {($time - $start) * 1e9}] [expr {$value * 1e3}]]
     }
 }
