@@ -33,14 +33,6 @@ let code_high = high
 source $fumsine_root/meas/code.ctl
 let sat_level = v(sat)[last] / high
 
-* drop movement before each decision, in LSB of 201.3 mV over 140 legs
-let search_drop = v(vdda) - v(outn)
-let search_strobe = tone_strobe
-let search_threshold = high / 2
-let search_lsb = 0.2013 / 140
-let search_window = 10n
-source $fumsine_root/meas/search.ctl
-
 let fund_mvpp = spectrum_fund_mvpp
 let sfdr_db = spectrum_sfdr_db
 let h2_dbc = spectrum_h2_dbc
@@ -48,4 +40,4 @@ let h3_dbc = spectrum_h3_dbc
 let h15_dbc = spectrum_h15_dbc
 let h17_dbc = spectrum_h17_dbc
 let idd_ma = supply_ma
-print fund_mvpp sfdr_db h2_dbc h3_dbc h15_dbc h17_dbc idd_ma cal_us held_code sat_level search_settle_lsb
+print fund_mvpp sfdr_db h2_dbc h3_dbc h15_dbc h17_dbc idd_ma cal_us held_code sat_level

@@ -1,5 +1,5 @@
 Whole-circuit figures: a 400 mVpp tone with a -50 dBc third, 1.5 mA, code 52,
-* en to done 1.2 us, and a drop that moves 1 mV in the 10 ns before the one strobe
+* en to done 1.2 us
 * expect fund_mvpp 400 0.01
 * expect sfdr_db 50 0.01
 * expect h3_dbc -50 0.01
@@ -7,13 +7,12 @@ Whole-circuit figures: a 400 mVpp tone with a -50 dBc third, 1.5 mA, code 52,
 * expect cal_us 1.2 1e-4
 * expect held_code 52 0
 * expect sat_level 0 1e-3
-* expect search_settle_lsb 0.69547 0.005
 vdda vdda 0 1.8
 ia vdda 0 1m
 vccd vccd 0 1.8
 ic vccd 0 0.5m
 bp outp 0 v = time < 1.25u ? 1.8 : 1.7 + 0.1 * sin(2 * pi * 20e6 * time) + 0.1 * 3.16228e-3 * sin(6 * pi * 20e6 * time)
-bn outn 0 v = time < 1.25u ? 1.6 - (time < 300n ? 0.001 * (time - 290n) / 10n * (time > 290n) : 0.001) : 1.7 - 0.1 * sin(2 * pi * 20e6 * time) - 0.1 * 3.16228e-3 * sin(6 * pi * 20e6 * time)
+bn outn 0 v = time < 1.25u ? 1.6 : 1.7 - 0.1 * sin(2 * pi * 20e6 * time) - 0.1 * 3.16228e-3 * sin(6 * pi * 20e6 * time)
 ven en 0 pwl(0 0 19.95n 0 20.05n 1.8)
 vdone done 0 pwl(0 0 1.21995u 0 1.22005u 1.8)
 vsat sat 0 0
@@ -23,13 +22,11 @@ vt3 trim3 0 0
 vt2 trim2 0 1.8
 vt1 trim1 0 0
 vt0 trim0 0 0
-vs strobe 0 pwl(0 0 299.95n 0 300.05n 1.8 303n 1.8 303.1n 0)
 .control
 op
 tran 48.828125p 1.45u
 let tone_fund = 20e6
 let tone_end = 1.45u
-let tone_strobe = v(strobe)
 set fumsine_root = $ROOT
 source $ROOT/benches/common/tone.ctl
 .endc
