@@ -19,7 +19,7 @@ vc16 c16top 0 pulse(0 {vccd} 1.63125u 100p 100p 31.15n 62.5n)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(en) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xtop.strobe) v(vdda) v(vccd) i(vdda) i(vccd)
+save v(outp) v(outn) v(en) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vccd) i(vdda) i(vccd)
 
 * tstep is 1/64 of a 320 MHz clock, so every period is a whole number of
 * steps. done rises near 1.226 us at every corner. At 320 MHz the steps
@@ -38,7 +38,6 @@ end
 * at the handover
 let tone_fund = 20e6
 let tone_end = 1.38125u
-let tone_strobe = v(xtop.strobe)
 set fumsine_root = $ROOT
 source $ROOT/benches/common/tone.ctl
 let flat_mvpp = vector(3)

@@ -9,17 +9,16 @@ vclk clksrc 0 pulse(0 {vccd} 0 100p 100p 6.15n 12.5n)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(en) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xtop.strobe) v(vdda) v(vccd) i(vdda) i(vccd)
+save v(outp) v(outn) v(en) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vccd) i(vdda) i(vccd)
 
 * tstep is 1/64 of a clock, so every period is a whole number of steps.
 * done rises near 4.838 us, and the run ends three periods and 12 ns later.
-* A coarser step limit moves decisions that lie within a few uV of the
-* comparator's threshold in some mismatch samples (doc/design_notes.rst).
-tran 195.3125p 5.45u 0 200p
+* sine5 runs at tt alone, where a 1 ns step limit gave the same code and
+* figures as 50 ps (doc/design_notes.rst, Step limit at the slower clocks).
+tran 195.3125p 5.45u 0 1n
 
 let tone_fund = 5e6
 let tone_end = 5.45u
-let tone_strobe = v(xtop.strobe)
 set fumsine_root = $ROOT
 source $ROOT/benches/common/tone.ctl
 

@@ -1,8 +1,8 @@
 *ng_script
 * Figures of a whole-circuit run: the tone over the period that ends at
-* tone_end, supply current over that period, calibration time, held code,
-* sat and the settling of the search. Prints them. The deck sets
-* fumsine_root, because signoff replaces $ROOT in deck text only.
+* tone_end, supply current over that period, calibration time, held code
+* and sat. Prints them. The deck sets fumsine_root, because signoff
+* replaces $ROOT in deck text only.
 
 let last = length(time) - 1
 let high = v(vccd)[last]
