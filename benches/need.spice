@@ -5,9 +5,11 @@ Calibration need: trim code that gives the 201.3 mV drop, iref at both ends of i
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
-* reference current through its source resistance
-iiref vdda iref {iref_value}
-rref vdda iref 10meg
+* reference current, its 100 Mohm returned near the pin's level
+vrtn irefrtn 0 0.85
+iiref irefrtn irefpin {iref_value}
+rref irefrtn irefpin 100meg
+vpin irefpin iref 0
 
 * code bits, through the logic's output buffers
 vb5 b5 0 {vccd*(floor(code/32)-2*floor(code/64))}
@@ -41,6 +43,7 @@ compose iref_values values 9.5u 10.5u
 let code_found = vector(2)
 let drop_bottom = vector(2)
 let drop_top = vector(2)
+let pin_found = vector(2)
 
 * Codes 0 and 63 first. A target between their drops is then bracketed
 * by bisection, and one outside takes the next code in from that end for
@@ -60,6 +63,7 @@ while side < 2
     op
     set point = $curplot
     let value = v(vdda) - v(outn)
+    let pin_current = i(vpin)
     if ( value eq value )
     else
       echo "need: error: no operating point at code $&probe"
@@ -67,6 +71,7 @@ while side < 2
     end
     setplot $results
     let drop_at[probe] = {$point}.value
+    let pin_found[side] = {$point}.pin_current
     destroy $point
     let tried[probe] = 1
     if drop_at[probe] <= 0
@@ -130,7 +135,10 @@ let drop_iref_low_code0_mv = drop_bottom[0] * 1000
 let drop_iref_low_code63_mv = drop_top[0] * 1000
 let drop_iref_high_code0_mv = drop_bottom[1] * 1000
 let drop_iref_high_code63_mv = drop_top[1] * 1000
+let iref_low_ua = pin_found[0] * 1e6
+let iref_high_ua = pin_found[1] * 1e6
 print code_iref_low code_iref_high
+print iref_low_ua iref_high_ua
 print drop_iref_low_code0_mv drop_iref_low_code63_mv drop_iref_high_code0_mv drop_iref_high_code63_mv
 .endc
 

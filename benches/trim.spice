@@ -5,9 +5,11 @@ Trim span and step: bias, array and loads at every code
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
-* reference current through its source resistance
-iiref vdda iref 10u
-rref vdda iref 10meg
+* reference current, its 100 Mohm returned near the pin's level
+vrtn irefrtn 0 0.85
+iiref irefrtn irefpin 10u
+rref irefrtn irefpin 100meg
+vpin irefpin iref 0
 
 * code bits, through the logic's output buffers
 vb5 b5 0 {vccd*(floor(code/32)-2*floor(code/64))}
@@ -57,11 +59,13 @@ reset
 op
 set point = $curplot
 let value = v(vdda) - v(outn)
+let pin_current = i(vpin)
 setplot $results
 let drop_half = {$point}.value
+let iref_ua = {$point}.pin_current * 1e6
 
 let drop_mv = drop[32] * 1000
-print drop_mv
+print drop_mv iref_ua
 source $ROOT/meas/trim.ctl
 .endc
 

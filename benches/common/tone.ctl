@@ -17,6 +17,17 @@ let supply_start = tone_end - 1 / tone_fund
 let supply_end = tone_end
 source $fumsine_root/meas/supply.ctl
 
+* iref pin current over the same period
+unlet iref_average
+meas tran iref_average avg i(vpin) from=$&supply_start to=$&supply_end > /dev/null
+if ( iref_average eq iref_average )
+else
+  echo "tone: error: no iref pin current"
+  quit 1
+end
+let iref_ua = iref_average * 1e6
+print iref_ua
+
 let cal_en = v(en)
 let cal_done = v(done)
 let cal_threshold = high / 2

@@ -4,11 +4,14 @@
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
-* reference current and level, on a rail of their own so that the supply
-* current is the IP's alone
-vbench bench 0 {vdd}
-iiref bench iref {iref_value}
-rref bench iref 10meg
+* Reference current and level, off vdda and vccd so that the supply
+* current is the IP's alone. The 100 Mohm of iref returns near the pin's
+* level, so the pin takes iref_value within 0.02 % at every corner.
+vrtn irefrtn 0 0.85
+iiref irefrtn irefpin {iref_value}
+rref irefrtn irefpin 100meg
+vpin irefpin iref 0
+.save i(vpin)
 vvref vrefsrc 0 {vdd-0.2013}
 rvref vrefsrc vref 1k
 

@@ -1,5 +1,6 @@
 Whole-circuit figures: a 400 mVpp tone with a -50 dBc third, 1.5 mA, code 52,
-* en to done 1.2 us, and a drop that moves 1 mV in the 10 ns before the one strobe
+* en to done 1.2 us, a drop that moves 1 mV in the 10 ns before the one strobe, and
+* iref at 5 uA that steps to 10 uA before the last period
 * expect fund_mvpp 400 0.01
 * expect sfdr_db 50 0.01
 * expect h3_dbc -50 0.01
@@ -8,6 +9,7 @@ Whole-circuit figures: a 400 mVpp tone with a -50 dBc third, 1.5 mA, code 52,
 * expect held_code 52 0
 * expect sat_level 0 1e-3
 * expect search_settle_lsb 0.69547 0.005
+* expect iref_ua 10 0.001
 vdda vdda 0 1.8
 ia vdda 0 1m
 vccd vccd 0 1.8
@@ -24,6 +26,9 @@ vt2 trim2 0 1.8
 vt1 trim1 0 0
 vt0 trim0 0 0
 vs strobe 0 pwl(0 0 299.95n 0 300.05n 1.8 303n 1.8 303.1n 0)
+iiref 0 irefpin pwl(0 5u 1.39u 5u 1.3901u 10u)
+vpin irefpin iref 0
+riref iref 0 80k
 .control
 op
 tran 48.828125p 1.45u
