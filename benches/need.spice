@@ -1,6 +1,6 @@
 Calibration need: trim code that gives the 201.3 mV drop, iref at both ends of its window
 
-.param code=0 iref_value=10u
+.param code=0 halfon=0 iref_value=10u
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
@@ -24,7 +24,8 @@ xo3 b3 0 0 vccd vccd trim3 sky130_fd_sc_hd__buf_2
 xo2 b2 0 0 vccd vccd trim2 sky130_fd_sc_hd__buf_2
 xo1 b1 0 0 vccd vccd trim1 sky130_fd_sc_hd__buf_2
 xo0 b0 0 0 vccd vccd trim0 sky130_fd_sc_hd__buf_2
-xoh 0 0 0 vccd vccd half sky130_fd_sc_hd__buf_2
+vbh bh 0 {vccd*halfon}
+xoh bh 0 0 vccd vccd half sky130_fd_sc_hd__buf_2
 xoo vccd 0 0 vccd vccd bias_on sky130_fd_sc_hd__buf_2
 
 * counter in reset: every tap to outn
@@ -44,6 +45,8 @@ let code_found = vector(2)
 let drop_bottom = vector(2)
 let drop_top = vector(2)
 let pin_found = vector(2)
+let held_found = vector(2)
+let error_found = vector(2)
 
 * Codes 0 and 63 first. A target between their drops is then bracketed
 * by bisection, and one outside takes the next code in from that end for
@@ -52,6 +55,7 @@ let side = 0
 while side < 2
   let iref_now = iref_values[side]
   alterparam iref_value = $&iref_now
+  alterparam halfon = 0
   let tried = vector(64) * 0
   let drop_at = vector(64) * 0
   let low = 0
@@ -123,7 +127,26 @@ while side < 2
   end
   source $ROOT/meas/need.ctl
 
+  * held code with the half-LSB leg, as the search leaves it
+  alterparam code = $&need_held
+  alterparam halfon = 1
+  reset
+  op
+  set point = $curplot
+  let value = v(vdda) - v(outn)
+  setplot $results
+  let need_held_drop = {$point}.value
+  destroy $point
+  if ( need_held_drop eq need_held_drop )
+  else
+    echo "need: error: no operating point at the held code"
+    quit 1
+  end
+  source $ROOT/meas/need_error.ctl
+
   let code_found[side] = need_code
+  let held_found[side] = need_held
+  let error_found[side] = need_error_pct
   let drop_bottom[side] = drop_at[0]
   let drop_top[side] = drop_at[63]
   let side = side + 1
@@ -135,9 +158,14 @@ let drop_iref_low_code0_mv = drop_bottom[0] * 1000
 let drop_iref_low_code63_mv = drop_top[0] * 1000
 let drop_iref_high_code0_mv = drop_bottom[1] * 1000
 let drop_iref_high_code63_mv = drop_top[1] * 1000
+let held_iref_low = held_found[0]
+let held_iref_high = held_found[1]
+let error_iref_low_pct = error_found[0]
+let error_iref_high_pct = error_found[1]
 let iref_low_ua = pin_found[0] * 1e6
 let iref_high_ua = pin_found[1] * 1e6
 print code_iref_low code_iref_high
+print held_iref_low held_iref_high error_iref_low_pct error_iref_high_pct
 print iref_low_ua iref_high_ua
 print drop_iref_low_code0_mv drop_iref_low_code63_mv drop_iref_high_code0_mv drop_iref_high_code63_mv
 .endc

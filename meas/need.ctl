@@ -3,6 +3,8 @@
 * need_trim (ascending integers) and their drops in need_drop. Between two
 * tried codes the drop is taken as linear. Past code 0 or 63 the end step
 * is extended, so a need outside the trim reads below 0 or above 63.
+* need_held is the code that the search keeps: the one below the need, or
+* the end code for a need past either end.
 
 foreach name need_trim need_drop need_target
   if ( $name eq $name )
@@ -70,3 +72,12 @@ end
 let need_drop_low = need_drop[need_lower]
 let need_drop_high = need_drop[need_upper]
 let need_code = need_code_low + (need_target - need_drop_low) / (need_drop_high - need_drop_low)
+
+* code the search keeps
+let need_held = floor(need_code)
+if need_held < need_trim[0]
+  let need_held = need_trim[0]
+end
+if need_held > need_trim[need_last]
+  let need_held = need_trim[need_last]
+end
