@@ -5,7 +5,7 @@ xnr1 nr iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 xnr2 iref vcn nr vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the array's nfet cascodes
 
 * master sink
-xnm1 nm iref vss vss sky130_fd_pr__nfet_01v8 w=4.02 l=4 ad=1.166 as=1.166 pd=8.62 ps=8.62 $ 1.005 of xnr1, which centres the span on the need
+xnm1 nm iref vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=4 ad=1.175 as=1.175 pd=8.68 ps=8.68 $ 1.0125 of xnr1, which centres codes 1 to 62 on the need
 xnm2 vgp vcn nm vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnr2
 
 * Cascode gate lines. Both are fed forward from the iref pin through
@@ -38,7 +38,8 @@ xpm1 pm vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.
 xpm2 vgp vcp pm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=52 m=52
 
 * fixed leg, 103 fingers: the step at code 0 is 0.97 %, and codes 0 to 63
-* span a ratio of 1.61
+* span a ratio of 1.61. 101 fingers would hold the whole need within codes
+* 1 to 62, but mismatch then puts the step at code 0 over 1 %.
 xpf1 pf vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=103 m=103
 xpf2 ixi vcp pf vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=103 m=103
 
