@@ -1,6 +1,7 @@
 Trim span and step: bias, array and loads at every code
 
 .param code=32 halfon=0
+.csparam vccd_level = {vccd}
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
@@ -40,10 +41,23 @@ set num_threads=1
 setplot new
 set results = $curplot
 let drop = vector(64)
+* Each code's bits are set by alter, with no reset between operating
+* points: a reset re-expands the netlist, and with one at each code the
+* bench took 1.7 times the CPU for the same figures.
 let code = 0
 while code < 64
-  alterparam code = $&code
-  reset
+  let level5 = vccd_level * (floor(code / 32) - 2 * floor(code / 64))
+  let level4 = vccd_level * (floor(code / 16) - 2 * floor(code / 32))
+  let level3 = vccd_level * (floor(code / 8) - 2 * floor(code / 16))
+  let level2 = vccd_level * (floor(code / 4) - 2 * floor(code / 8))
+  let level1 = vccd_level * (floor(code / 2) - 2 * floor(code / 4))
+  let level0 = vccd_level * (code - 2 * floor(code / 2))
+  alter vb5 dc = $&level5
+  alter vb4 dc = $&level4
+  alter vb3 dc = $&level3
+  alter vb2 dc = $&level2
+  alter vb1 dc = $&level1
+  alter vb0 dc = $&level0
   op
   set point = $curplot
   let value = v(vdda) - v(outn)
@@ -53,9 +67,13 @@ while code < 64
   let code = code + 1
 end
 
-alterparam code = 32
-alterparam halfon = 1
-reset
+alter vb5 dc = $&vccd_level
+alter vb4 dc = 0
+alter vb3 dc = 0
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
+alter vbh dc = $&vccd_level
 op
 set point = $curplot
 let value = v(vdda) - v(outn)
