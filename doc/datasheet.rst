@@ -154,6 +154,26 @@ the slow corner), so done and the step's measuring state are taken over
 into the clk domain at prescaler count 9, a whole clock after the step
 edge, and only those two flops see the step clock's outputs.
 
+Devices
+~~~~~~~
+
+The specification names a cascoded nfet_01v8 and pfet_01v8 master bias
+mirror. Every pfet of the bias (the master diode, the fixed and trim legs,
+their cascodes, the drain and output switches and the cascode line
+generators) and the array's PMOS return mirrors are pfet_01v8_lvt, and
+the nfets are nfet_01v8 as named. The reason is headroom at ss_cold and
+1.62 V. A standard pfet leg needs so much gate drive there that the
+master gate line falls below the room the master sink's cascode needs,
+and standard drain switches passing into the ix line held the legs'
+common drain near 1.18 V, 0.44 V below vdda, which left the cascoded legs
+in triode. A standard pfet_01v8 diode of the return mirrors needs 1.34 V
+of gate drive at ss_cold and leaves the closed-loop stage's row nodes at
+0.28 V, with its row units in triode. With lvt the master gate line stays
+above 0.6 V, the legs' drain near 0.9 V and the row nodes at 0.64 V at
+ss_cold. lvt has nearly twice the threshold mismatch of the standard
+pfet, so the legs are long 1/20 fingers in strong inversion, whose trim
+steps stay under 1 % over the mismatch run (trim_step_mismatch).
+
 Characteristics
 ---------------
 

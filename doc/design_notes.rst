@@ -88,6 +88,27 @@ Multi-finger devices in direct ngspice runs
    under it the devices simulate normally. Only direct runs need a
    .spiceinit with the kit's settings.
 
+Settling seen at each sampling instant
+   cg_step loaded outn with 1 pF only, while the whole circuit adds the
+   100 fF wire and the comparator's hold capacitor through its sampling
+   switch. With the comparator on outn, sampled and strobed with the
+   logic's timing at 320 MHz, settling after enable slowed by 10, 24 and
+   6 ns (tt, ss_cold, ff_hot) and after the MSB step by 7, 17 and 5 ns;
+   every row still holds. The search's settling is now checked where it
+   matters: the bench steps the code through the search that holds 26
+   (32, 16, 24, 28, 26, 27) and compares the drop as each opening of the
+   sampling switches begins with an operating point of the same code. Read
+   at the mid-supply crossing of sample, ff_hot gave 0.138 LSB, because
+   the switch gates' own edge moves outn by about 1.1 LSB within 70 ps of
+   sample starting to fall; that charge injection is nearly equal on the
+   vref side (0.70 mV against 0.61 mV at tt). The drop is read where
+   sample has fallen by a tenth. What remains, 0.022 to 0.037 LSB, is set
+   by the comparator rather than the coefficient generator: each strobe
+   kicks the hold capacitor about 270 mV low, and its reconnection pulls
+   outn down by about 0.5 LSB, which recovers with a tail near 90 ns. The
+   always-clear and always-keep searches gave 0.0225 and 0.0239 LSB at
+   ss_cold against 0.0222 for the search to 26.
+
 Bias
 ----
 
@@ -149,28 +170,49 @@ Enable kicks vcn and vcp
    178 and 195 ns at ss_cold, tt and ff_hot (cg_step, extracted array).
    The lines keep their voltages; the supply rises by 140 uA.
 
+iref source across the bench rail
+   The benches fed iref from an ideal source with 10 Mohm across it to
+   the bench rail, so the pin took (vdd - v(iref))/10 Mohm more than the
+   source's value: 0.097 uA at tt with the pin at 0.834 V, more at 1.98 V
+   than at 1.62 V, and the "9.5 uA" runs applied about 9.6 uA. With the
+   pin at its nominal current the need of the crossed corners rose from
+   62.47 to 63.82 codes at its top end and from 0.43 to 1.54 at its
+   bottom end. Every bench now takes iref from a source whose 100 Mohm
+   returns to 0.85 V, near the pin's level at every corner, and prints the
+   pin current (iref_ua); it reads 9.4999 to 9.5006, 10.0000 and 10.5000
+   uA. The master sink was re-centred on the true need (next note).
+
 Trim span against the need
    The need, the code at which the full-scale drop equals 201.3 mV, was
    measured by the need bench over the crossed corners with iref at 9.5
-   and 10.5 uA. It spans a current ratio of about 1.60: 1.421 from the
-   load over its res corner and -40 to 85 C, 1.105 from iref, and 1.6 %
-   from the mirrors and the 10 Mohm source of iref. The trim can cover at
-   most 1.59 with its codes 1 to 62 and every step under 1 %, because the
-   step at code 0 is one unit over the fixed leg (0.97 % with 103 units)
-   and eight mismatch samples already reach 0.993 %. Three attempts were
-   made, each recorded above: the cascodes (mirror spread over the three
-   corners from 16 % to 2.2 %), legs in strong inversion with their own
-   cascode density (2.35 % over six crossings), and the vcp generator with
-   longer array cascodes (1.63 %). The master sink copies iref at 1.005,
-   which centres the span on the need: the need then lies between codes
-   0.46 (fs, 1.98 V, 85 C, res high, iref 10.5 uA) and 62.55 (ss,
-   1.62 V, -40 C, res low, iref 9.5 uA), half a code outside 1 to 62 at
-   each end. Both lie inside 0 to 63, so the search still ends on the
-   code below the need and the half-LSB leg rounds it, which leaves an
-   amplitude error within half an LSB (0.35 %) at the worst crossing. At
-   the low end the held code is 0 and the last decision, taken at code 1,
-   asked for less, so sat rises although the amplitude is right. The
-   crossings rows stay listed in signoff/pending with these figures.
+   and 10.5 uA into the pin. In units of the LSB leg it runs from 104.54
+   to 166.82 (master sink at 4.02 um), a current ratio of 1.596: 1.421
+   from the load over its res corner and -40 to 85 C, 1.105 from iref,
+   and the rest from the mirrors. A trim with a fixed leg of F units
+   covers (F + 62)/(F + 1) with codes 1 to 62, 1.587 at F = 103, so F
+   would have to be 101 or less, and the step at code 0 is one unit over
+   F. Four attempts are recorded. The cascodes took the mirror spread over
+   the three corners from 16 % to 2.2 %, legs in strong inversion with
+   their own cascode density to 2.35 % over six crossings, and the vcp
+   generator with longer array cascodes to 1.63 %. With the true iref, a
+   fixed leg of 101 (master sink 4.105 um) put every crossing's need
+   within 1.155 to 61.892, but the step at code 0 rose to 0.989 % and 4
+   of the 8 mismatch samples of trim_step_mismatch went over 1 % (worst
+   1.0033 %); 102 units (4.08 um) still missed at 62.03 and 0.85. The
+   fixed leg stays at 103 and the master sink copies iref at 1.0125
+   (4.05 um; 4.055 um overshot to 62.18 and 0.55, since the need moved
+   about 1.1 times the estimate). The need then lies between codes 0.687
+   (fs, 1.98 V, 85 C, res high, iref 10.5 uA) and 62.411 (ss, 1.62 V,
+   -40 C, res low, iref 9.5 uA), a third of a code outside 1 to 62 at
+   each end. Both lie inside 0 to 63, so the search ends on the code below
+   the need and the half-LSB leg rounds it: the amplitude error at the
+   held code is +0.048 % at the top end (code 62, no sat) and -0.195 % at
+   the bottom end (code 0, where sat rises because the last decision asked
+   for less), and -0.395 to +0.267 % over all 22 need figures. Only a trim
+   with steps of a constant ratio (0.77 % over 61 codes) would cover the
+   whole need, which is a change of the trim's design. The crossings rows
+   stay listed in signoff/pending with these figures (need bench at commit
+   8a1b25d, signoff sim at every crossing, schematic).
 
 Drive
 -----
@@ -756,6 +798,147 @@ Step limit in the comparator's offset search
    simulation's resolution for this figure. In the CI run of commit
    7dcfa6b the comparator's 33 runs took 1117 s against 3045 s in that of
    f9bd389, and the 30-sample sigma was 1.24 mV against 1.22 mV.
+
+One calibration for the 20, 5 and 1 MHz rows
+   sine20, sine5 and flatness each calibrated at their own clock, at three
+   corners and, for sine20 and sine5, in eight mismatch samples: 25 of the
+   27 whole-circuit runs and 292 core-minutes in the CI run of commit
+   61ae038. sine20 now calibrates once at 320 MHz, the hardest case for the
+   search, plays the 20 MHz tone three periods after done, and then hands
+   the clock over to 80 MHz and to 16 MHz as flatness did, so one run
+   gives the 20 MHz, 5 MHz and flatness figures. sine5 runs at tt alone,
+   calibrating at 80 MHz. Each clock is its own pulse source with a count
+   of pulses, so no breakpoint of a faster clock is left in a slower part:
+   flatness gated its three clocks into one behavioural source, and the
+   320 MHz source went on setting four breakpoints every 3.125 ns through
+   the 80 and 16 MHz parts.
+
+   The new deck (commit f1f77e6, 1 ns step limit) against the decks it
+   replaces (commit f621a8a), both on the circuit of commit f621a8a, signoff
+   sim outside CI; the old decks and the new one at ss_cold and ff_hot ran
+   side by side, the new one at tt by hand with signoff's start-up file:
+
+   .. list-table:: sine20 merged against sine20, sine5 and flatness
+      :header-rows: 1
+
+      * - Corner
+        - Held code
+        - 20 MHz, fundamental and SFDR
+        - 5 MHz, fundamental and SFDR
+        - 1 MHz fundamental, flatness
+        - CPU
+      * - tt, before
+        - 26
+        - 391.29 mV, 70.30 dBc
+        - 399.97 mV, 75.39 dBc
+        - 400.56 mV, 0.2031 dB
+        - 479 + 799 + 648 s
+      * - tt, merged
+        - 26
+        - 391.30 mV, 70.24 dBc
+        - 399.98 mV, 75.44 dBc
+        - 400.56 mV, 0.2032 dB
+        - 438 s
+      * - ss_cold, before
+        - 14
+        - 388.22 mV, 70.97 dBc
+        - 398.71 mV, 77.11 dBc
+        - 399.43 mV, 0.2474 dB
+        - 485 + 844 + 667 s
+      * - ss_cold, merged
+        - 14
+        - 388.22 mV, 70.89 dBc
+        - 398.72 mV, 77.44 dBc
+        - 399.43 mV, 0.2474 dB
+        - 583 s
+      * - ff_hot, before
+        - 42
+        - 392.48 mV, 69.58 dBc
+        - 399.26 mV, 73.91 dBc
+        - 399.73 mV, 0.1585 dB
+        - 533 + 833 + 692 s
+      * - ff_hot, merged
+        - 42
+        - 392.49 mV, 69.59 dBc
+        - 399.27 mV, 73.81 dBc
+        - 399.73 mV, 0.1586 dB
+        - 597 s
+
+   The 5 MHz figures before are sine5's, calibrated at 80 MHz, and the
+   1 MHz ones flatness's. The held codes are equal, every fundamental
+   within 0.003 % and every SFDR within 0.33 dB. CPU is user time from
+   /usr/bin/time (sine20, sine5 and flatness before); eight to twelve runs
+   shared the machine.
+
+Step limit of sine20
+   At 320 MHz the steps after each clock edge grow from a few ps and meet
+   the next edge before they reach the step limit, while at 80 and 16 MHz
+   the limit sets most of the time points. The merged deck at tt with
+   200 ps gave code 26, 391.29 mV and 70.30 dBc at 20 MHz (H2
+   -74.09 dBc), 399.96 mV and 75.38 dBc at 5 MHz and 400.56 mV at 1 MHz
+   (651 s of CPU, seven runs on the machine); with 1 ns it gave code 26,
+   391.30 mV and 70.24 dBc (H2 -74.34 dBc), 399.98 mV and 75.44 dBc, and
+   400.56 mV (438 s, three runs on the machine). The difference, 0.06 dB
+   in SFDR, is recorded beside the numerical error of the SFDR figures
+   (Numerical error of the SFDR figures). sine20 keeps 1 ns, and so do
+   sine5 and the two iref benches, which run alone at one corner each.
+
+Mismatch samples stop early
+   No mismatch row reads the 1 MHz tone, so a mismatch sample of sine20
+   stops after the 5 MHz tone, and no mismatch row reads the comparator's
+   decision time or supply current, so a comparator sample stops after
+   its offset search; the decision-time run, at a 10 ps step limit, was
+   40 % of a sample's CPU. Each deck reads the kit's mismatch switch,
+   MC_MM_SWITCH, which sign-off sets in the header of every sample. The
+   corners run both in full.
+
+Trim bench without resets
+   The trim bench set each code by alterparam and a reset, which
+   re-expands the netlist, before each of its 65 operating points. Setting
+   the six bit sources by alter gives the same figures to every printed
+   digit, also in mismatch samples (2 samples at tt), in 30 s of CPU
+   against 50 s by hand at tt. A DC sweep of one code level decoded into
+   the bits was slower (255 s) and failed to converge at the major carries,
+   where every bit flips at once.
+
+Numerical error of the SFDR figures
+   The merged sine20 deck was run at reltol 1e-4, as in CI, and at 1e-5
+   at each corner on the circuit of commit 206c08c (signoff sim, and a
+   copy of each run's deck with only reltol changed, started by hand with
+   signoff's start-up file). Held codes and fundamentals agree within
+   0.02 %:
+
+   .. list-table:: sine20 at reltol 1e-4 and 1e-5
+      :header-rows: 1
+
+      * - Corner
+        - SFDR at 20 MHz
+        - H2 at 20 MHz
+        - SFDR at 5 MHz
+        - CPU
+      * - tt
+        - 70.24, 70.27 dBc
+        - -74.34, -74.59 dBc
+        - 75.43, 75.42 dBc
+        - 628, 1086 s
+      * - ss_cold
+        - 70.89, 71.33 dBc
+        - -74.03, -72.91 dBc
+        - 77.45, 76.85 dBc
+        - 627, 1220 s
+      * - ff_hot
+        - 69.57, 69.45 dBc
+        - -75.06, -75.27 dBc
+        - 73.78, 73.74 dBc
+        - 656, 1218 s
+
+   So CI's SFDR figures carry a numerical error of 0.03 to 0.43 dB at
+   20 MHz and 0.02 to 0.61 dB at 5 MHz, largest at ss_cold, where the
+   spurs near -71 to -77 dBc trade places between H2, H3 and H5. The
+   1 ns step limit in place of 200 ps moved the 20 MHz SFDR at tt by
+   0.06 dB (Step limit of sine20). Against limits of 40 and 48 dBc these
+   errors do not matter; they bound how closely two runs, or the model and
+   the transistors, can be compared.
 
 Device bypass during calibration only
    A run cannot change its options part-way. A copy of the sine20 deck at

@@ -33,9 +33,10 @@ states plainly that nothing covers it yet.
        bench showed 87 to 104 ns after a 32 LSB step with the unit sizes
        of the plan halved, so each bit takes 3 steps (45 clocks to the
        sampling edge) and calibration takes 1.2 us at 20 MHz.
-     - cg_step (settle_en_ns, settle_msb_ns, rows cg_settle_enable and
-       cg_settle_trim at every corner); sine20 prints held_code and
-       search_settle_lsb; calibration_time.
+     - cg_step (settle_en_ns, settle_msb_ns and settle_strobe_lsb, rows
+       cg_settle_enable, cg_settle_trim and cg_settle_strobe at every
+       corner, with outn loaded as in the whole circuit); sine20 prints
+       held_code; calibration_time.
    * - DR2
      - Comparator kickback moved vref, which sits on 1 kohm with only a
        gate, by tens of mV at every strobe, always with one sign.
@@ -234,3 +235,163 @@ states plainly that nothing covers it yet.
        model bench's transistor tone drives the array from the real drive
        and logic buffers, and the model agrees with it within 0.67 dB.
      - model_agreement only; no test covers the three points themselves.
+
+Review of the finished specification
+------------------------------------
+
+The circuit that met every row of the specification was reviewed from
+its netlists, benches, measurements, model and documents, and from runs
+outside CI: the main job on a fresh clone, the calibration search at tt
+decision by decision, and sine20 at crossings of process, supply,
+temperature and the passives, with vdda and vccd 50 mV apart, and at
+other clocks. A later review of the changed plan added P1 to P6. Findings
+that later work mends say plainly that nothing covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - make test took 374 core-minutes in the CI run of commit 61ae038,
+       over three hours on a 2-core machine against CI's limit of 120
+       minutes. sine20, sine5 and flatness each calibrated at their own
+       clock, 27 whole-circuit runs in all.
+     - serious
+     - sine20 calibrates once at 320 MHz and gives the 20 MHz, 5 MHz and
+       flatness figures at every corner and sample; flatness is gone and
+       sine5 runs at tt alone, with a project row on its fundamental. The
+       clocks stop after their own pulses, the whole-circuit decks use a
+       1 ns step limit, mismatch samples stop once their rows' figures are
+       printed, and the trim bench sets its codes without resets
+       (doc/design_notes.rst, Simulation). The merged deck held the same
+       codes as the three decks it replaced at every corner, with every
+       fundamental within 0.003 % and every SFDR within 0.33 dB.
+     - .ci/run's CPU printout; ci_cpu in signoff/pending while make test
+       is over 200 core-minutes.
+   * - V2
+     - The benches fed iref through 10 Mohm to the bench rail, 0.097 uA
+       more than the source at tt, so the "9.5 uA" runs applied about
+       9.6 uA and the need's ends read 62.47 and 0.43 codes where the true
+       current gives 63.82 and 1.54.
+     - serious
+     - Every bench takes iref from 100 Mohm returned to 0.85 V, near the
+       pin's level, and prints the pin current (iref_ua, 9.4999 to
+       10.5000 uA). The master sink was widened to 1.0125 of the iref
+       diode, which balances the two misses: the need now lies between
+       0.687 and 62.411 over the crossings. A fixed leg of 101 units
+       would cover it but put the trim step over 1 % in 4 of 8 mismatch
+       samples (doc/design_notes.rst, Trim span against the need).
+     - need at the 11 crossings (need_iref_low, need_iref_high, with the
+       held code's amplitude error printed), cal_iref_low and
+       cal_iref_high, trim and trim_step_mismatch; iref_ua in every bench
+       that takes iref.
+   * - V3
+     - The logic resets only on a falling en. With en high from power-up,
+       done and run come up unknown, and the counter can start in one of
+       its 240 states outside the Johnson sequence and never leave it.
+     - serious
+     - Planned: en low while the supplies come up, as a datasheet
+       condition, and a counter that returns to the sequence within one
+       cycle from any state.
+     - Nothing yet; listed in signoff/pending as startup.
+   * - V4
+     - The master gate line carries about 25 pF on the master diode's 50
+       to 60 uS, so ix needs several microseconds after iref and the
+       supplies come up, and no bench or datasheet figure gives the delay
+       to en. An early en keeps early bits and holds a high code.
+     - serious
+     - Planned: a wake-up time from a start-up bench at ss_cold, and
+       power-down by removing iref with its standby current.
+     - Nothing yet; listed in signoff/pending as startup.
+   * - V5
+     - No whole-circuit spectrum was shown converged, and model_agreement
+       compared SFDRs set by different harmonics: the model's by H5
+       (-70.9 dBc), the transistors' by H3 (-70.2 dBc), with the model's
+       H3 4.5 dB apart.
+     - serious
+     - sine20 at reltol 1e-4 and 1e-5 at each corner gives the numerical
+       error of CI's SFDR figures, 0.03 to 0.43 dB at 20 MHz and 0.02 to
+       0.61 dB at 5 MHz (doc/design_notes.rst, Numerical error of the SFDR
+       figures), stated in the README and the datasheet. The model bench
+       compares H2, H3 and H5 one by one with a transistor tone at a
+       tolerance shown converged.
+     - model_h2, model_h3 and model_h5 (model bench, tt); the reltol pairs,
+       a run outside CI.
+   * - V6
+     - cg_step loaded outn with 1 pF only, and search_settle_lsb looked at
+       10 ns before each strobe with no limit, so a slow tail went unseen.
+     - minor
+     - cg_step carries the 100 fF wire and the comparator, sampled and
+       strobed with the logic's timing, and checks the drop at each
+       opening of the sampling switches during a search against the
+       settled drop of the same code.
+     - cg_settle_strobe (at most 0.1 LSB, every corner), with
+       cg_settle_enable, cg_settle_trim and cg_stability on the heavier
+       load.
+   * - V7
+     - The master mirror and legs use pfet_01v8_lvt where the
+       specification names pfet_01v8, and no document said so.
+     - minor
+     - The datasheet states the deviation and its reason (Devices).
+     - The datasheet.
+   * - V8
+     - The MIM capacitors on vcn and vcp (w = 50) and the comparator's
+       hold capacitors (w = 31) are wider than the 30 um that the kit's
+       device generator draws, so the bias and the comparator cannot be
+       drawn as simulated.
+     - minor
+     - Planned: split them into drawable units before those blocks are
+       drawn.
+     - Nothing yet; listed in signoff/pending as drawable_capacitors.
+   * - P1
+     - In the planned fifth-harmonic mode, the counter's reset state would
+       put taps 3 and 4 on outp during the search, so the search would
+       need 1.62 times the current and saturate.
+     - serious
+     - Planned: the scrambler routes the fundamental mode while run is
+       low and the latched mode once run rises.
+     - Nothing yet; listed in signoff/pending as bandpass.
+   * - P2
+     - A kit mux2 in the scrambler would put the tap latch's data 0.2 to
+       0.3 ns after the latch opens at ss_cold and 320 MHz, and the edges
+       would follow the data (H2 near -41 to -52 dBc at 20 MHz).
+     - serious
+     - Planned: pass gates, static while run is high, and the drive bench
+       printing the data-to-latch margin at ss_cold and 320 MHz.
+     - Nothing yet; listed in signoff/pending as bandpass.
+   * - P3
+     - With clk running and en low the drive's clock gate draws 1.9 to
+       4.9 uA and the logic's clock tree about 0.13 mA at 320 MHz, and
+       the logic's leakage is invisible to ngspice.
+     - serious
+     - Planned: a kit clock gate at the clk input enabled by en, and the
+       logic's leakage from the flow's Liberty beside the analog standby
+       figure.
+     - Nothing yet; listed in signoff/pending as clock_gate_input.
+   * - P4
+     - The CPU budget left out the start-up and bandpass benches, about
+       30 core-minutes more.
+     - serious
+     - The block benches and the whole-circuit decks gave up CPU in this
+       change (V1); the start-up bench runs at one corner with the clock
+       stopped until en.
+     - .ci/run's CPU printout.
+   * - P5
+     - The fifth mode's SFDR as first defined left out its largest spur
+       (H11 near -12 dBc), and its mismatch spurs are about 14 dB worse
+       against its tone.
+     - minor
+     - Planned: an in-band spur level with the full SFDR beside it, and
+       the amplitude given per corner.
+     - Nothing yet; listed in signoff/pending as bandpass.
+   * - P6
+     - iref removed while en is high keeps done high as ix decays, and
+       iref returning during a search holds a wrong code without sat.
+     - minor
+     - Planned: the datasheet requires en low before iref is removed.
+     - Nothing yet; listed in signoff/pending as startup.
