@@ -3,8 +3,9 @@
 #
 # The model bench, run by signoff at one corner with SIGNOFF_DIR,
 # SIGNOFF_HEADER and SIGNOFF_NETLIST set: the block benches fill
-# model_params.txt, the model calibrates and plays the 20 MHz tone, and the
-# transistors play the same tone at the code that the model held.
+# model_params.txt, the model calibrates and plays the 20 MHz tone, the
+# transistors play the same tone at the code that the model held, and the
+# two are compared at H2, H3 and H5.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches common verilate.tcl]
@@ -99,6 +100,35 @@ puts $message
 set transistor_sfdr [param $paramfile tone_sfdr_db 0 0]
 set transistor_fund [param $paramfile tone_fund_vpp 0 0]
 
+# harmonics 2 to 17 of both tones, one by one
+set model_levels [dict create]
+foreach line [split [read_text [file join $folder model_tone.log]] \n] {
+    if {[regexp {^harmonic_dbc (\d+) (\S+)$} $line -> harmonic level]} {
+        if {[dict exists $model_levels $harmonic]} { fail "model_tone.log prints harmonic $harmonic twice" }
+        dict set model_levels $harmonic $level
+    }
+}
+set model_list {(0) (0)}
+set transistor_list {(0) (0)}
+for {set harmonic 2} {$harmonic <= 17} {incr harmonic} {
+    if {![dict exists $model_levels $harmonic]} { fail "model_tone.log prints no harmonic $harmonic" }
+    lappend model_list "([dict get $model_levels $harmonic])"
+    lappend transistor_list "([param $paramfile tone_harmonic_dbc $harmonic 0])"
+}
+set deck [string map [list {$ROOT} $root {{$MODEL_DBC}} $model_list {{$TRANSISTOR_DBC}} $transistor_list] \
+              [read_text [file join $root benches model compare.spice]]]
+write_text [file join $folder compare.spice] $deck
+if {[catch {exec sh -c "cd '$folder' && ngspice -b compare.spice > compare.log 2>&1"}]} {
+    fail "harmonic comparison failed (see [file join $folder compare.log])"
+}
+set harmonic_names {}
+foreach harmonic {2 3 5} {
+    foreach form {model_h%d_dbc transistor_h%d_dbc h%d_diff_db h%d_error_db} {
+        lappend harmonic_names [format $form $harmonic]
+    }
+}
+set harmonic_figures [figures [file join $folder compare.log] $harmonic_names]
+
 puts "held_code = $code"
 puts "sat = $sat"
 puts "cal_us = $cal_us"
@@ -107,3 +137,6 @@ puts "sfdr_db = $sfdr_db"
 puts "transistor_fund_mvpp = [format %.4f [expr {1000.0 * $transistor_fund}]]"
 puts "transistor_sfdr_db = $transistor_sfdr"
 puts "sfdr_error_db = [format %.4f [expr {abs($sfdr_db - $transistor_sfdr)}]]"
+foreach name $harmonic_names value $harmonic_figures {
+    puts "$name = [format %.4f $value]"
+}
