@@ -30,11 +30,15 @@ Array DC tables for the model: tap currents over ix, output slope, steering
 vdda vdda 0 {vdd}
 vbench bench 0 {vdd}
 
+* reference current: 100 Mohm returned near the pin's level
+vrtn irefrtn 0 0.85
+iiref irefrtn irefpin 10u
+rref irefrtn irefpin 100meg
+vpin irefpin iref 0
+
 * Cascode lines from the bias block at code 32 and iref 10 uA. bias_on is
 * low, so every leg goes to the dump and the bench source is the array's
 * only ix. The lines do not depend on the legs.
-iiref bench iref 10u
-rref bench iref 10meg
 vtrim5 trim5 0 {vccd}
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
@@ -149,9 +153,11 @@ let grid = ramp / (steps - 1)
 let limit = grid / 8
 let stop = 8 * window
 option method=gear
-save outp outn i(vop) i(von)
+save outp outn i(vop) i(von) i(vpin)
 tran $&grid $&stop 0 $&limit
 set point = $curplot
+let iref_ua = i(vpin)[0] * 1e6
+print iref_ua
 linearize i(vop) i(von)
 set grid_plot = $curplot
 let into_p = -i(vop)

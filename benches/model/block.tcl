@@ -108,3 +108,11 @@ set channel [open $paramfile a]
 puts -nonewline $channel $out
 close $channel
 puts "$name: [llength $new] values"
+
+# reference pin current, where the bench takes iref
+foreach line [split $output \n] {
+    if {[regexp {^iref_ua\s*=\s*(\S+)\s*$} $line -> current]} {
+        if {![string is double -strict $current]} { fail "$name: iref_ua is not a number: $current" }
+        puts "${name}_iref_ua = [format %.4f $current]"
+    }
+}

@@ -46,9 +46,13 @@ Gate feedthrough charge for the model: each edge into its output, tail current o
 vdda vdda 0 {vdd}
 vbench bench 0 {vdd}
 
+* reference current: 100 Mohm returned near the pin's level
+vrtn irefrtn 0 0.85
+iiref irefrtn irefpin 10u
+rref irefrtn irefpin 100meg
+vpin irefpin iref 0
+
 * cascode lines as in the array bench, ix off
-iiref bench iref 10u
-rref bench iref 10meg
 vtrim5 trim5 0 {vccd}
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
@@ -119,9 +123,11 @@ von outn 0 {tap_v0}
 
 .control
 set num_threads=1
-save i(vop) i(von)
+save i(vop) i(von) i(vpin)
 let stop = 8 * slot
 tran 1p $&stop 0 20p
+let iref_ua = i(vpin)[0] * 1e6
+print iref_ua
 
 * windows 1 ns either side of each 50 % point, outp for e 0 and 1, outn
 * for e 2 and 3

@@ -5,10 +5,13 @@ Model block bench: output loads and output node capacitance
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
-* reference current and level as in the whole circuit
-vbench bench 0 {vdd}
-iiref bench iref 10u
-rref bench iref 10meg
+* reference current: 100 Mohm returned near the pin's level
+vrtn irefrtn 0 0.85
+iiref irefrtn irefpin 10u
+rref irefrtn irefpin 100meg
+vpin irefpin iref 0
+
+* reference level as in the whole circuit
 vvref vrefsrc 0 {vdd - 0.2013}
 rvref vrefsrc vref 1k
 
@@ -116,7 +119,8 @@ source $ROOT/meas/model_print.ctl
 
 let outp_v = v(outp)
 let outn_v = v(outn)
-print outp_v outn_v
+let iref_ua = i(vpin) * 1e6
+print outp_v outn_v iref_ua
 quit 0
 .endc
 

@@ -10,11 +10,13 @@ Short tone of the transistor blocks at a held code, no calibration logic
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
-* reference current and level on a rail of their own, as in the whole
-* circuit
-vbench bench 0 {vdd}
-iiref bench iref 10u
-rref bench iref 10meg
+* reference current: 100 Mohm returned near the pin's level
+vrtn irefrtn 0 0.85
+iiref irefrtn irefpin 10u
+rref irefrtn irefpin 100meg
+vpin irefpin iref 0
+
+* reference level as in the whole circuit
 vvref vrefsrc 0 {vdd - 0.2013}
 rvref vrefsrc vref 1k
 
@@ -93,10 +95,12 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) i(vpin)
 
 * tstep is 1/64 of a clock, so the period is a whole number of steps
 tran 48.828125p $&stop 0 200p
+let iref_ua = i(vpin)[0] * 1e6
+print iref_ua
 
 let vdiff = v(outp) - v(outn)
 let fund = 20e6

@@ -6,10 +6,11 @@ Model block bench: trim currents of the bias block into the array
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
-* reference current through its source resistance, on a rail of its own as in the whole circuit
-vbench bench 0 {vdd}
-iiref bench iref 10u
-rref bench iref 10meg
+* reference current: 100 Mohm returned near the pin's level
+vrtn irefrtn 0 0.85
+iiref irefrtn irefpin 10u
+rref irefrtn irefpin 100meg
+vpin irefpin iref 0
 
 * trim pins at logic levels, set by the sweep
 vtrim5 trim5 0 0
@@ -35,6 +36,13 @@ voutn outn 0 {vdd - 0.2013}
 
 .control
 set num_threads=1
+
+* pin current at the bias's first code
+op
+let iref_ua = i(vpin) * 1e6
+print iref_ua
+destroy $curplot
+
 setplot new
 set results = $curplot
 
