@@ -47,7 +47,9 @@ module fumsine_model #(
     int  steer_points;
     real steer_dv [MAX_POINTS];
     real steer [TAPS][MAX_POINTS];
+    real tail_cap [TAPS][2];
     real charge [TAPS][4];
+    real charge_slope [TAPS][4];
     int  load_points;
     real load_v [MAX_POINTS];
     real load_current [2][MAX_POINTS];
@@ -57,6 +59,10 @@ module fumsine_model #(
     // load current scale, set by a bench after time 0 to move the loads
     // over their range
     real load_scale [2];
+
+    // output levels and their slopes over the last step, outp then outn
+    real level [2];
+    real slope [2] = '{0.0, 0.0};
 
     // calibration logic
     logic cmp = 1'b0;
@@ -126,10 +132,13 @@ module fumsine_model #(
                 edge_delay[tap][edge_index] = value("edge_delay", tap, edge_index) * 1e12;
                 edge_slew[tap][edge_index] = value("edge_slew", tap, edge_index) * 1e12;
                 charge[tap][edge_index] = value("charge", tap, edge_index);
+                charge_slope[tap][edge_index] = value("charge_slope", tap, edge_index);
             end
             for (int point = 0; point < IX_POINTS; point++)
                 tap_current[tap][point] = value("tap_current", tap, point);
             tap_slope[tap] = value("tap_slope", tap, 0);
+            tail_cap[tap][0] = value("tail_cap", tap, 0);
+            tail_cap[tap][1] = value("tail_cap", tap, 1);
         end
         gate_high = value("gate_high", 0, 0);
 
@@ -248,7 +257,9 @@ module fumsine_model #(
         gate_to[side][tap] = high ? gate_high : 0.0;
         gate_mid[side][tap] = clock_edge + edge_delay[tap][edge_index];
         gate_span[side][tap] = 1.25 * edge_slew[tap][edge_index];
-        gate_charge[side][tap] = charge[tap][edge_index];
+        // the tail current makes the charge follow the output's level
+        gate_charge[side][tap] = charge[tap][edge_index]
+                                 + charge_slope[tap][edge_index] * (level[side] - tap_v0);
     endtask
 
     // Johnson counter
@@ -287,15 +298,27 @@ module fumsine_model #(
     // Each side obeys C dv/dt = load current - tap currents + feedthrough.
     // The load is linearised at the start of every step, which is then
     // solved exactly for the step's mean current.
-    real level [2];
+    //
+    // An output also charges its coupling to every tap's tail node, and
+    // that charge leaves through whichever switch of the tap is on, so the
+    // couplings of the taps steered to the other side add to a side's
+    // capacitance and those of its own taps carry the other side's slope
+    // over. out_cap holds the couplings of the taps that the output bench
+    // steers away (4 to 7 for outp, 0 to 3 for outn), which come off first.
 
     task automatic advance();
         real start = $realtime;
         real ix = ix_now();
         real tap_full [TAPS];
+        real share [TAPS];
         real mean [2];
+        real capacitance [2];
+        real carried [2];
 
-        for (int tap = 0; tap < TAPS; tap++) tap_full[tap] = tap_at(tap, ix);
+        for (int tap = 0; tap < TAPS; tap++) begin
+            tap_full[tap] = tap_at(tap, ix);
+            share[tap] = 0.0;
+        end
 
         mean[0] = 0.0;
         mean[1] = 0.0;
@@ -303,6 +326,7 @@ module fumsine_model #(
             real at = start + STEP * (sub + 0.5) / SUBSTEPS;
             for (int tap = 0; tap < TAPS; tap++) begin
                 real to_p = steer_at(tap, gate_at(0, tap, at) - gate_at(1, tap, at));
+                share[tap] += to_p / SUBSTEPS;
                 mean[0] += (tap_full[tap] * (1.0 + tap_slope[tap] * (level[0] - tap_v0)) * to_p
                             - feedthrough_at(0, tap, at)) / SUBSTEPS;
                 mean[1] += (tap_full[tap] * (1.0 + tap_slope[tap] * (level[1] - tap_v0)) * (1.0 - to_p)
@@ -311,10 +335,23 @@ module fumsine_model #(
         end
 
         for (int side = 0; side < 2; side++) begin
-            real current = load_at(side, level[side]) - mean[side];
+            capacitance[side] = out_cap[side];
+            carried[side] = 0.0;
+            for (int tap = 0; tap < TAPS; tap++) begin
+                real here = side == 0 ? share[tap] : 1.0 - share[tap];
+                real steered_away = ((side == 0) == (tap >= 4)) ? 1.0 : 0.0;
+                capacitance[side] += tail_cap[tap][side] * (1.0 - here - steered_away);
+                carried[side] += here * tail_cap[tap][1 - side] * slope[1 - side];
+            end
+        end
+
+        for (int side = 0; side < 2; side++) begin
+            real previous = level[side];
+            real current = load_at(side, level[side]) - mean[side] + carried[side];
             real conductance = (load_at(side, level[side] - 1e-3) - load_at(side, level[side] + 1e-3)) / 2e-3;
-            real decay = $exp(-conductance * STEP * 1e-12 / out_cap[side]);
+            real decay = $exp(-conductance * STEP * 1e-12 / capacitance[side]);
             level[side] += current / conductance * (1.0 - decay);
+            slope[side] = (level[side] - previous) / (STEP * 1e-12);
         end
         outp = level[0];
         outn = level[1];

@@ -1,4 +1,4 @@
-Array DC tables for the model: tap currents over ix, output slope, steering
+Array tables for the model: tap currents over ix, output slope, steering, tail coupling
 
 * Both outputs are held by sources: the tables are defined at fixed output
 * voltages, and the model puts the loads back around them. tap_v0 is the
@@ -12,6 +12,7 @@ Array DC tables for the model: tap currents over ix, output slope, steering
 .csparam tap_v0 = {tap_v0}
 .csparam slope_step = {slope_step}
 .csparam gate_level = {vccd}
+.csparam coupling_frequency = 20e6
 
 * Gate crossing level from the drive's edges taken as linear ramps: a
 * rising and a falling edge with 50 % delays dr, df and 10-90 % slews sr, sf
@@ -76,8 +77,8 @@ vp7 p7 0 dc 0 pwl(0 0 {7 * window} 0 {7 * window + 1n} {steer_cm - 0.2} {7 * win
 vn7 n7 0 dc {vccd} pwl(0 0 {7 * window} 0 {7 * window + 1n} {steer_cm + 0.2} {7 * window + settle} {steer_cm + 0.2} {7 * window + settle + ramp} {steer_cm - 0.2} {7 * window + settle + ramp + 1n} 0)
 
 xarray vdda 0 ix vcn vcp outp outn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 fumsine_array
-vop outp 0 {tap_v0}
-von outn 0 {tap_v0}
+vop outp 0 dc {tap_v0} ac 0
+von outn 0 dc {tap_v0} ac 0
 
 .control
 set num_threads=1
@@ -136,6 +137,48 @@ while tap < 8
   destroy $point
   let tap = tap + 1
 end
+
+* Coupling of each output to the tail nodes at the middle ix. Charge that
+* an output pushes into a tail leaves through whichever switch is on, so
+* with both outputs held, the current that reaches the other output grows
+* by one tap's coupling each time a tap moves over to it. State s has
+* taps 0 to s - 1 on outp.
+alter iix dc = $&ix_mid
+let coupling_into_n = vector(9)
+let coupling_into_p = vector(9)
+let state = 0
+while state < 9
+  let tap = 0
+  while tap < 8
+    if tap < state
+      alter vp$&tap dc = $&gate_level
+      alter vn$&tap dc = 0
+    else
+      alter vp$&tap dc = 0
+      alter vn$&tap dc = $&gate_level
+    end
+    let tap = tap + 1
+  end
+  alter @vop[acmag] = 1
+  alter @von[acmag] = 0
+  ac lin 1 $&coupling_frequency $&coupling_frequency
+  set point = $curplot
+  let value = real(imag(i(von)) / (2 * pi * coupling_frequency))
+  setplot $results
+  let coupling_into_n[state] = {$point}.value
+  destroy $point
+  alter @vop[acmag] = 0
+  alter @von[acmag] = 1
+  ac lin 1 $&coupling_frequency $&coupling_frequency
+  set point = $curplot
+  let value = real(imag(i(vop)) / (2 * pi * coupling_frequency))
+  setplot $results
+  let coupling_into_p[state] = {$point}.value
+  destroy $point
+  let state = state + 1
+end
+alter @von[acmag] = 0
+source $ROOT/meas/model_coupling.ctl
 
 * Steering of each tap alone at the middle ix, the others off. A DC point
 * of the array takes hundreds of Newton iterations, a ramp step a few. At
@@ -224,6 +267,10 @@ source $ROOT/meas/model_print.ctl
 set print_name = steer_cm
 let print_values = steer_cm
 let print_columns = 1
+source $ROOT/meas/model_print.ctl
+set print_name = tail_cap
+let print_values = coupling_result
+let print_columns = 2
 source $ROOT/meas/model_print.ctl
 .endc
 

@@ -1,4 +1,4 @@
-Gate feedthrough charge for the model: each edge into its output, tail current off
+Gate feedthrough charge for the model: each edge into its output, and its slope with the output level
 
 * Outputs are held by sources, because the charge is defined as the
 * current into a fixed output, and ix is 0. Each gate is a ramp with the
@@ -8,6 +8,15 @@ Gate feedthrough charge for the model: each edge into its output, tail current o
 .param tap_v0 = {vdd - 0.2013 / 2}
 .param slot = 10n
 .csparam slot = {slot}
+
+* The charge of an edge also follows its output's level once the tail
+* current flows, so two more runs hold the outputs a step apart either
+* way, as the tone moves them, with the array table's middle current.
+.param level_step = 0.1
+.csparam level_step = {level_step}
+.csparam level_high = {tap_v0 + level_step}
+.csparam level_low = {tap_v0 - level_step}
+.csparam tail_current = {array_ix_2_0}
 
 * half of each full ramp, whose 10 to 90 % part is the slew
 .param half_0_0 = {edge_slew_0_0 / 1.6}
@@ -177,6 +186,52 @@ end
 
 set print_name = charge
 let print_values = charges
+let print_columns = 4
+let print_first = 0
+source $ROOT/meas/model_print.ctl
+
+* outp a step high and outn a step low, then the other way
+set fixed_plot = $curplot
+alter iix dc = $&tail_current
+alter vop dc = $&level_high
+alter von dc = $&level_low
+tran 1p $&stop 0 20p
+let charge_current = i(vop)
+let charge_start = {$fixed_plot}.centre_p - 1n
+let charge_end = {$fixed_plot}.centre_p + 1n
+source $ROOT/meas/model_charge.ctl
+let high_p = charge_result
+let charge_current = i(von)
+let charge_start = {$fixed_plot}.centre_n - 1n
+let charge_end = {$fixed_plot}.centre_n + 1n
+source $ROOT/meas/model_charge.ctl
+let low_n = charge_result
+set apart_plot = $curplot
+
+alter vop dc = $&level_low
+alter von dc = $&level_high
+tran 1p $&stop 0 20p
+let charge_current = i(vop)
+let charge_start = {$fixed_plot}.centre_p - 1n
+let charge_end = {$fixed_plot}.centre_p + 1n
+source $ROOT/meas/model_charge.ctl
+let low_p = charge_result
+let charge_current = i(von)
+let charge_start = {$fixed_plot}.centre_n - 1n
+let charge_end = {$fixed_plot}.centre_n + 1n
+source $ROOT/meas/model_charge.ctl
+let high_n = charge_result
+
+* the tap current itself is in every window, equal in both runs to within
+* the output slope, so the difference is the edge's own
+let slope_high_p = {$apart_plot}.high_p
+let slope_low_p = low_p
+let slope_high_n = high_n
+let slope_low_n = {$apart_plot}.low_n
+let slope_step = level_step
+source $ROOT/meas/model_slope.ctl
+set print_name = charge_slope
+let print_values = slope_result
 let print_columns = 4
 let print_first = 0
 source $ROOT/meas/model_print.ctl
