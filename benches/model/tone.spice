@@ -1,5 +1,10 @@
 Short tone of the transistor blocks at a held code, no calibration logic
 
+* Gear at reltol 1e-4, because H2, H3 and H5 then move by under 0.2 dB at
+* 1e-5, while with trapezoidal integration H2 still moved by 0.4 dB from
+* 1e-5 to 1e-6.
+.option reltol=1e-4 method=gear
+
 .param code = {held_code_0_0}
 .param tclk = 3.125n
 .param run_at = {10 * tclk + 0.35n}
