@@ -177,11 +177,15 @@ steps stay under 1 % over the mismatch run (trim_step_mismatch).
 Characteristics
 ---------------
 
-Every row below comes from the CI run of commit 61ae038 on a clean clone
+Every row below comes from the CI run of commit e3c7a68 on a clean clone
 (doc/plots/rows.tcl made the table from its sign-off tables). Corners: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff,
-1.98 V, 85 C, low R and C), vccd equal to vdda, 1 pF a side, iref 10 uA through
-10 Mohm and vref through 1 kohm. Mismatch runs use fixed seeds at tt.
+1.98 V, 85 C, low R and C), vccd equal to vdda, 1 pF a side, iref from
+100 Mohm returned near the pin's level (9.9999 to 10.0004 uA into the
+pin) and vref through 1 kohm. Mismatch runs use fixed seeds at tt. The
+20 MHz, 5 MHz and flatness rows come from one calibration at 320 MHz at
+each corner and sample (sine20), which then changes its clock to 80 MHz
+and to 16 MHz; sfdr_5mhz comes from sine5, calibrated at 80 MHz at tt.
 Minimum and maximum run over the corners and the mismatch samples of each
 row. In the last column, "schematic" is the sign-off's word for a run in
 which not every cell is extracted: the array is extracted in every
@@ -193,6 +197,30 @@ rows of the crossed corners stay unmet after three recorded attempts
 
 .. include:: datasheet_rows.rst
 
+The SFDR figures carry a numerical error, the difference between CI's
+run at reltol 1e-4 and the same deck at 1e-5 (doc/design_notes.rst,
+Numerical error of the SFDR figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SFDR at 20 MHz, reltol 1e-4 and 1e-5
+     - SFDR at 5 MHz, reltol 1e-4 and 1e-5
+   * - tt
+     - 70.24, 70.27 dBc
+     - 75.43, 75.42 dBc
+   * - ss_cold
+     - 70.89, 71.33 dBc
+     - 77.45, 76.85 dBc
+   * - ff_hot
+     - 69.57, 69.45 dBc
+     - 73.78, 73.74 dBc
+
+The 1e-4 column equals the CI run; the 1e-5 runs are copies of its decks
+run outside CI. A 1 ns step limit in place of 200 ps moved the 20 MHz
+SFDR at tt by 0.06 dB. The mismatch samples were not run at 1e-5.
+
 Spectra
 ~~~~~~~
 
@@ -200,17 +228,17 @@ Spectra
 
 .. image:: sine5_tt.png
 
-Each plot shows the last two periods of outp - outn and the harmonics of
-the last period, from the transistor run named in its title (schematic
-with the extracted array, tt), whose figures equal those of the CI run.
-``make`` writes the 20 MHz plot from its own run.
+Each plot shows two periods of outp - outn and the harmonics of the
+measured period, from the transistor run named in its title (schematic
+with the extracted array, tt): the 20 MHz tone of sine20, which ends at
+the change of clock, and the tone of sine5. ``make`` writes the 20 MHz
+plot again from its own run.
 
 The images at the 15th and 17th harmonics are not cancelled by the taps.
 At 20 MHz the output pole (1.5 kohm on 1.15 pF, 92 MHz) takes them to
 -32.8 to -34.5 dBc (H15) and -34.9 to -36.6 dBc (H17) over the three
-corners, and at 5 MHz, where the pole does little, to -25.3 to -26.1 dBc
-(H15) and -26.8 to -27.7 dBc (H17), in the sine20 and sine5 runs of the
-same CI run.
+corners (sine20), and at 5 MHz, where the pole does little, they are
+-25.7 dBc (H15) and -27.3 dBc (H17) at tt (sine5), in the same CI run.
 
 Amplitude before and after trim
 -------------------------------
@@ -218,17 +246,22 @@ Amplitude before and after trim
 The search trims the full-scale drop across outn's load to the reference,
 so the amplitude before trim is set by the load's resistance and the
 coefficient generator's gain at code 32. The trim bench puts the drop at
-code 32 with iref 10 uA at 210.2 mV at tt, 230.8 mV at ss_cold and
-186.7 mV at ff_hot, that is +4.4 %, +14.7 % and -7.2 % against the
-201.3 mV that gives 400 mV (CI run of commit 61ae038), before the
-tolerance of iref (+-5 %) is added. After trim the 5 MHz fundamental of
-the transistor runs lies at 398.7 to 400.0 mV over the corners (-0.3 % to
-0.0 %) and at 394.9 to 403.5 mV over the mismatch run (-1.3 % to +0.9 %).
-At 20 MHz the output pole (92 MHz) takes the fundamental 2.2 % lower at
-every code (391.3 mV at tt).
+code 32 with 10 uA into the iref pin at 209.9 mV at tt, 231.0 mV at
+ss_cold and 186.1 mV at ff_hot, that is +4.3 %, +14.8 % and -7.6 %
+against the 201.3 mV that gives 400 mV (CI run of commit e3c7a68), before
+the tolerance of iref (+-5 %) is added. After trim the 5 MHz fundamental of
+the transistor runs lies at 397.9 to 399.4 mV over the corners (-0.5 % to
+-0.1 %) and at 396.8 to 404.0 mV over the mismatch run (-0.8 % to
++1.0 %). At 20 MHz the output pole (92 MHz) takes the fundamental 2.2 %
+lower at every code (390.8 mV at tt). With 9.5 and 10.5 uA into the pin
+at the corners where each asks most of the trim, the search held codes 50
+and 8 and 392.1 and 387.2 mV at 20 MHz; over the crossed corners the
+held code's drop lies within -0.40 to +0.27 % of 201.3 mV
+(doc/design_notes.rst, Trim span against the need).
 
-The model gives these figures over many draws (make model-mc, commit
-af7a540, seed 1, no failure). Each corner's block values were drawn 1000
+The model gave these figures over many draws (make model-mc, commit
+af7a540, seed 1, no failure; the model and bias have changed since and the
+run has not been repeated). Each corner's block values were drawn 1000
 times with the spreads of 20 kit mismatch runs of the block benches at tt
 (build/model-mc/sigmas.txt): each tap's gain, split into a part shared by
 all taps and one of its own, each gate edge's delay likewise, each load,
@@ -296,27 +329,55 @@ benches at the same corner (benches/model), run by the model bench:
      - edges: the drive at 320 MHz with its switch-gate load
    * - ix for each trim code, with and without the half-LSB leg, scaled with iref
      - trim: the bias block into the array's input line
-   * - Each tap's current against ix, its output-voltage coefficient, and its steering against the gate difference
+   * - Each tap's current against ix, its output-voltage coefficient, its steering against the gate difference, and each output's coupling to the tail nodes in every Johnson state
      - array: the extracted array, outputs held
-   * - Gate-to-output charge of each switch edge
-     - charge: the extracted array with the drive's edges, tail current off
+   * - Gate-to-output charge of each switch edge, and its slope against the output's level with the tail current on
+     - charge: the extracted array with the drive's edges, tail current off, then on with the outputs held 0.1 V apart
    * - Load current against the output voltage, and the node capacitance
      - output: the loads, the extracted array, the pins and the comparator input
    * - Comparator offset, applied to outn - vref held at the opening of the sampling switches
      - offset: the comparator through its real source impedances
 
 At tt the model bench held code 26, as the transistors do in sine20, and
-gave a 20 MHz fundamental of 391.5 mV against 391.3 mV from the
-transistor tone at that code, with an SFDR of 70.9 dBc against 70.2 dBc
-(model_agreement, 0.67 dB; the CI run of commit 61ae038). The model's
-SFDR is set by H5 (-70.9 dBc) and the transistors' by H3 (-70.2 dBc);
-the model's H3 reads -74.7 dBc. A model of the static currents alone read
-9 dB high, and the switch gates' feedthrough charge makes up the
-difference (doc/design_notes.rst, Model). One calibration and tone take
-0.13 s of CPU in the model against about 440 s in the transistors.
+gave a 20 MHz fundamental of 390.80 mV against 390.78 mV from the
+transistor tone at that code, with an SFDR of 70.78 dBc against
+70.18 dBc (model_agreement, 0.60 dB; the CI run of commit e3c7a68). Each
+spur is held on its own:
 
-With each corner's own block values, the model gives these tones
-(make model-mc, commit af7a540), to set beside the transistor figures above:
+.. list-table::
+   :header-rows: 1
+
+   * - Harmonic at 20 MHz
+     - Model
+     - Transistors
+     - Difference (row, at most 3 dB)
+   * - H2
+     - -74.89 dBc
+     - -74.62 dBc
+     - 0.27 dB (model_h2)
+   * - H3
+     - -70.78 dBc
+     - -70.18 dBc
+     - 0.60 dB (model_h3)
+   * - H5
+     - -70.83 dBc
+     - -71.34 dBc
+     - 0.51 dB (model_h5)
+
+The transistor tone runs gear at reltol 1e-4, within 0.07, 0.17 and
+0.09 dB of 1e-5 at H2, H3 and H5. H7 is 3.5 dB apart (-77.9 against
+-74.4 dBc in a run outside CI) and no row holds it. A model of the static
+currents alone read 9 dB high in SFDR; the switch gates' feedthrough
+charge, its slope against the output's level once the tail current flows
+(H3) and the outputs' coupling to the tail nodes, returned through the
+on switches (H2), make up the difference (doc/design_notes.rst, Model).
+One calibration and tone take 0.13 s of CPU in the model against about
+500 s in the transistors.
+
+With each corner's own block values, the model gave these tones
+(make model-mc, commit af7a540, before the model took the charge slope
+and the tail coupling, the true iref source and the re-centred bias; not
+repeated since), to set beside the transistor figures above:
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +414,7 @@ Area
 
 The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml).
 The routed calibration logic is 1717 um² of cells in a 70.0 by 70.0 um
-block (flow bench, the CI run of commit 61ae038). The drive, bias, loads
+block (flow bench, the CI run of commit e3c7a68). The drive, bias, loads
 and comparator are not drawn. The sum of their device footprints,
 (W + 1 um) by (L + 1 um) a device, and of their kit cells is 12 400 um²,
 and scaled by the array's own ratio of drawn area to footprint (5.3) it
@@ -378,13 +439,13 @@ Supply current
      - ff_hot
      - Unit
    * - Every transistor of the IP but the logic's flops, 20 MHz tone, vdda and vccd
-     - sine20, the CI run of commit 61ae038
-     - 0.668
-     - 0.607
-     - 0.746
+     - sine20, the CI run of commit e3c7a68
+     - 0.667
+     - 0.606
+     - 0.743
      - mA
    * - Routed calibration logic at 320 MHz, tt Liberty, activity of one calibration
-     - flow bench, the CI run of commit 61ae038
+     - flow bench, the CI run of commit e3c7a68
      - 0.28
      -
      -

@@ -394,6 +394,51 @@ Mismatch draws too pessimistic with every tap drawn alone
    tap, 0.7 to 1.6 ps an edge), and the two parts are drawn apart
    (model/mc.tcl, commit af7a540).
 
+Model H3 and H2 apart from the transistors
+   With the SFDRs 0.67 dB apart, the model's spurs were not the
+   transistors': H2 -92.8 against -75.1 dBc, H3 -74.7 against -70.2 dBc,
+   H5 -70.9 against -71.4 dBc (model bench at tt, commit f621a8a). With
+   both outputs held at the table's level the model's and the transistors'
+   tap currents agreed (H3 apart at -91 dBc), so the missing terms act
+   only when the outputs move. Removing the comparator or driving the
+   gates from ideal ramps copying the edges bench moved nothing, while
+   removing the extracted capacitors between the outputs and the tail
+   nodes took the transistors' H2 from -74.6 to -104.7 dBc. Three
+   attempts are recorded. The charge that a rising gate edge moves into
+   its output depends on that output's level once the tail current flows,
+   -0.68 fC/V at tap 0 to -2.87 fC/V at tap 3 (under 0.3 fC/V for falling
+   edges), where the charge bench had measured one level with ix off; the
+   charge bench now runs twice more with the tail current on and the
+   outputs held 0.1 V apart either way, and the model applies the slope at
+   each edge. That closed H3 (-70.80 against -70.30 dBc) and left H2.
+   Wider windows around each edge did nothing for H2 (not kept). Each
+   output couples to the tail nodes in the layout, 0.28 to 1.38 fF to outp
+   and 0.40 to 2.18 fF to outn at tt, and that charge leaves through the
+   tap's on switch to the side it is steered to; outn's couplings are
+   about 1.6 times outp's, so the transfer does not cancel. The array
+   bench measures them by AC over nine Johnson states each way, and the
+   model gives each side a capacitance and a returned charge that follow
+   the steering. That closed H2 (-74.84 against -74.81 dBc). At tt the
+   model now reads H2, H3 and H5 within 0.27, 0.60 and 0.51 dB of the
+   transistors (model bench, commit e3c7a68). H7 is still 3.5 dB apart
+   (-77.9 against -74.4 dBc), below the SFDR, and no row holds it.
+
+Transistor tone of the model bench converged with gear
+   The model bench's transistor tone runs at a held code with no
+   calibration, so it can run at a tolerance shown to be converged. With
+   trapezoidal integration H2 moved by 0.38 dB from reltol 1e-5 to 1e-6
+   and scattered by about 0.4 dB over 1e-4 to 3e-6 with either step limit.
+   With gear, H2, H3 and H5 moved by 0.07, 0.17 and 0.09 dB from reltol
+   1e-4 to 1e-5, and by 0.07, 0.03 and 0.03 dB from 1e-5 to 1e-6 (tone
+   alone at code 27, two runs at a time: 188, 427 and 818 s of CPU). The
+   tone runs gear at 1e-4. It is still settling over its periods: five
+   trapezoidal periods at 1e-5 read H3 at -70.70, -70.11, -69.90 and
+   -69.71 dBc in periods 2 to 5, so a longer tone would read H3 up to
+   about 0.5 dB higher; it is not lengthened, for its CPU. The edges bench
+   keeps its 10 ps step limit, because the model's H3 and H5 hang on edge
+   times below a picosecond (20 ps moved them by 2.2 and 5 dB). The whole
+   model bench took 445 s of CPU at tt with the machine nearly idle.
+
 Simulation
 ----------
 
@@ -951,29 +996,20 @@ Device bypass during calibration only
    necessarily of version 45; the run behaved so). Not kept.
 
 Whole-circuit CPU against the limit
-   The limit of 200 core-minutes for make test cannot be met while every
-   locked whole-circuit run simulates its calibration on this circuit in
-   ngspice 45. The locked rows need sine20 and sine5 at three corners and
-   eight mismatch samples each and flatness at three corners, 25 runs,
-   and the iref rows add two. Each calibrates from en over 384 clocks of
-   its own clock. At 320 MHz a clock takes about 35 time points (sine20
-   at tt, 300 ns of calibration: 14 in the half after the rising edge and
-   20 after the falling one; each edge's two source breakpoints restart
-   the step at 8 to 20 ps, and it then at most doubles), at about 4.3
-   Newton iterations a point and 5.7 ms an iteration for 801 MOSFETs, 78 %
-   of it device evaluation (450 s over 79 495 iterations). Calibration
-   took 361 s of that run's 450 s of analysis, and sine20 at tt took 440 s
-   alone. 27 runs at that cost come to 198 core-minutes before any block
-   bench.
-   Three attempts are recorded above: the clock gate, KLU and shorter
-   windows (Whole-circuit CPU, 2.09 times on sine20), the settings
-   (reltol, gear, bypass for the whole run or during calibration only,
-   maxstep at 320 MHz, a clock without corners), and the step limits of
-   sine5, flatness and the comparator's search. The CI run of commit
-   7dcfa6b, with those step limits, took 356 core-minutes for make test
-   (sine5 7058 s and the comparator 1117 s, against 9921 s and 3045 s in
-   the run of commit f9bd389), but sine5 went back to 200 ps (Step limit
-   at the slower clocks), so the saving that stands is the comparator's.
-   flatness keeps 1 ns, with 14 % fewer time points but no saving that
-   the CI runs could show (2427 s against 2384 s).
-   The row stays in signoff/pending with the figure of the last CI run.
+   The limit of 200 core-minutes for make test could not be met while the
+   locked rows needed sine20, sine5 and flatness each to calibrate at its
+   own clock: 27 whole-circuit runs, about 198 core-minutes at the cost of
+   sine20 at tt before any block bench. Three attempts were recorded here
+   (the clock gate, KLU and shorter windows; the simulator settings; the
+   step limits of sine5, flatness and the comparator's search), and the CI
+   run of commit 61ae038 took 374 core-minutes. With the locked limits
+   moved to one calibration in sine20 (One calibration for the 20, 5 and
+   1 MHz rows, and the three notes after it) the CI run of commit e3c7a68
+   took 199 core-minutes and 2050 s of wall time on 8 cores: the 14
+   whole-circuit runs 7181 s, the block benches 4070 s of ngspice, and
+   the flow, Verilator builds, extraction and faults the rest. The limit is
+   met with a margin of one core-minute, so a bench added later must pay
+   for itself. Looked at and not taken: a 50 ps step limit in the drive
+   bench's 320 MHz run halves that run, but moved the duty error by 0.1 ps
+   and the tap skew by 0.4 ps at tt, more than the 20 ps run's own
+   difference from a 10 ps run (0.03 and 0.2 ps).

@@ -8,7 +8,9 @@ whole circuit was then reviewed from its netlists, waveforms and spectra
 and from runs of sine20 outside CI, at tt and at crossings of the
 specification's ranges; its findings carry the IDs F1 to F5. F6 came
 from the first run of the logic through the stock flow, and F7 from a
-reading of the model's block benches. Each
+reading of the model's block benches. V1 to V8 and P1 to P6, at the
+end, come from the review of the finished specification and of the
+changed plan. Each
 finding below was checked against the plan, and the plan or the design was
 fixed. The last column names the test or run that covers the finding, or
 states plainly that nothing covers it yet.
@@ -128,8 +130,9 @@ states plainly that nothing covers it yet.
        corner.
      - model_agreement: the model bench runs the block benches at tt,
        the model's calibration and tone, and a transistor tone at the code
-       that the model held (0.67 dB at tt in the CI run of commit 61ae038:
-       model 70.87 dBc, transistors 70.20 dBc, both at code 26). Without
+       that the model held (0.60 dB at tt in the CI run of commit e3c7a68:
+       model 70.78 dBc, transistors 70.18 dBc, both at code 26), and
+       model_h2, model_h3 and model_h5 hold the harmonics one by one (V5). Without
        the feedthrough charge the model read 9 dB high
        (doc/design_notes.rst, Model).
        model_sfdr and the planted fault tail_unit_line hold the model's
@@ -156,16 +159,13 @@ states plainly that nothing covers it yet.
        codes and figures (doc/design_notes.rst). sine20 at tt fell from
        902 s to 431 s of CPU side by side. A 50 ps step limit in the
        comparator's offset search cut its runs from 3045 s to 1042 s.
-       Still open, out of reach after three recorded attempts: the CI run
-       of commit 98eee47 took 439 core-minutes against 200 (68 minutes of
-       wall time on 8 cores), and that of commit 61ae038, with the model,
-       logic and flow benches added, 374 core-minutes (56 minutes). The
-       27 whole-circuit runs alone take about 198 core-minutes at the cost
-       of sine20 at tt (doc/design_notes.rst, Whole-circuit CPU against
-       the limit).
+       The CI run of commit 61ae038 still took 374 core-minutes (56
+       minutes on 8 cores), because the locked rows needed 27
+       whole-circuit runs; with one calibration for the 20, 5 and 1 MHz
+       rows (V1) the CI run of commit e3c7a68 took 199 core-minutes (34
+       minutes).
      - .ci/run prints the CPU of make test and of each bench's ngspice
-       runs; the README records both and sine20's CPU before and after;
-       signoff/pending lists ci_cpu.
+       runs; the README records both.
    * - F2
      - The trim did not cover the load over temperature and iref: at
        crossings of the specification's ranges the search ended at code 0
@@ -175,10 +175,11 @@ states plainly that nothing covers it yet.
      - serious
      - Cascodes on every node of the array and the bias, legs in strong
        inversion, a fixed leg of 103 units and the span centred on the need
-       over the crossings. The need still lies half a code outside 1 to 62
-       at the two extreme crossings after three recorded attempts (0.43 and
-       62.47 in the CI run of commit c44e543, schematic with the extracted
-       array).
+       over the crossings with the true iref (V2). The need still lies a
+       third of a code outside 1 to 62 at the extreme crossings after the
+       recorded attempts (0.687 and 62.411 in the CI run of commit e3c7a68,
+       schematic), where the held code's amplitude error is -0.20 % and
+       +0.05 %.
      - signoff/fumsine_crossings.toml (need_iref_low, need_iref_high,
        trim_step at 11 crossed corners); trim_step_mismatch (8 samples).
    * - F3
@@ -188,7 +189,8 @@ states plainly that nothing covers it yet.
      - The README and the datasheet say so beside the figure, and add
        the flow's power estimate for the routed logic at tt and 320 MHz
        with the activity of one calibration from its gate-level netlist
-       (503 uW, 0.28 mA at 1.8 V, in the CI run of commit 61ae038).
+       (503 uW, 0.28 mA at 1.8 V, in the CI runs of commits 61ae038 and
+       e3c7a68).
      - flow bench (flow.power_uw, printed and not judged); supply_current
        for the transistors.
    * - F4
@@ -233,7 +235,8 @@ states plainly that nothing covers it yet.
      - minor
      - Not fixed yet; listed in signoff/pending as model_benches. The
        model bench's transistor tone drives the array from the real drive
-       and logic buffers, and the model agrees with it within 0.67 dB.
+       and logic buffers, and the model agrees with it within 0.60 dB in
+       SFDR and 0.27 to 0.60 dB in H2, H3 and H5.
      - model_agreement only; no test covers the three points themselves.
 
 Review of the finished specification
@@ -271,8 +274,9 @@ that later work mends say plainly that nothing covers them yet.
        (doc/design_notes.rst, Simulation). The merged deck held the same
        codes as the three decks it replaced at every corner, with every
        fundamental within 0.003 % and every SFDR within 0.33 dB.
-     - .ci/run's CPU printout; ci_cpu in signoff/pending while make test
-       is over 200 core-minutes.
+     - .ci/run's CPU printout: make test took 199 core-minutes in the CI
+       run of commit e3c7a68 (2050 s of wall time on 8 cores), against 374
+       in that of commit 61ae038.
    * - V2
      - The benches fed iref through 10 Mohm to the bench rail, 0.097 uA
        more than the source at tt, so the "9.5 uA" runs applied about
@@ -320,7 +324,12 @@ that later work mends say plainly that nothing covers them yet.
        figures), stated in the README and the datasheet. The model bench
        compares H2, H3 and H5 one by one with a transistor tone at a
        tolerance shown converged.
-     - model_h2, model_h3 and model_h5 (model bench, tt); the reltol pairs,
+     - model_h2, model_h3 and model_h5 (model bench, tt): 0.27, 0.60 and
+       0.51 dB in the CI run of commit e3c7a68, after the model gained the
+       edge charge's slope against the output level and the outputs'
+       coupling to the tail nodes (doc/design_notes.rst, Model H3 and H2
+       apart from the transistors); the transistor tone runs gear at
+       reltol 1e-4, within 0.17 dB of 1e-5. The reltol pairs of sine20 are
        a run outside CI.
    * - V6
      - cg_step loaded outn with 1 pF only, and search_settle_lsb looked at

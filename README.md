@@ -36,17 +36,12 @@ until the full-scale drop across a load equals a supply-referred reference.
 
 ## Results
 
-All figures below come from the CI run of commit 61ae038 on a clean clone
-(`.ci/run` with an empty HOME, 2026-12-21), which exited 0. The CI run of
-commit 85e5400, whose circuits, benches and logic are the same, gave every
-figure to the same digits. fumsine.toml ended SIGNOFF PASS, with every row
-met and its three planted faults caught. fumsine_array.toml ended SIGNOFF
-PASS. fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows,
-listed in signoff/pending as out of reach with their best figures. Every
-transistor figure equals that of the CI run of commit 98eee47: the
-calibration logic now takes the step state into its clock domain
-(doc/design_notes.rst, Step clock late against the clk domain), which
-moves run three clocks after done and no figure.
+All figures below come from the CI run of commit e3c7a68 on a clean clone
+(`.ci/run` with an empty HOME and shared/ beside it, 2026-12-21), which
+exited 0. fumsine.toml ended SIGNOFF PASS, with every row met and its three
+planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
+fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows, listed in
+signoff/pending as out of reach with their best figures.
 
 Netlist: every whole-circuit bench simulates the array (coefficient
 generator and tap switches) from its drawn layout, extracted for
@@ -56,26 +51,29 @@ calibration interface) are simulated from their schematics with junction
 areas and estimated wire loads. The signoff tool labels such rows "met on
 the schematic", because not every cell is extracted. "Worst" is the worst
 value over the corners tt, ss_cold and ff_hot, or over the 8 or 30
-fixed-seed mismatch samples at tt where the row has samples. The model
-rows come from the model bench at tt: the model's values are taken from
-block benches on the same netlists, and its figure is compared with a
-transistor tone of the same blocks. The logic rows come from RTL (Verilator
-and Icarus) and from the logic routed by the stock flow.
+fixed-seed mismatch samples at tt where the row has samples. sine20
+calibrates once at 320 MHz and then plays the 20 MHz tone, and after a
+change of clock the 5 MHz and 1 MHz tones, so the 20 MHz, 5 MHz and
+flatness rows come from one calibration at each corner and sample. The
+model rows come from the model bench at tt: the model's values are taken
+from block benches on the same netlists, and its figures are compared with
+a transistor tone of the same blocks. The logic rows come from RTL
+(Verilator and Icarus) and from the logic routed by the stock flow.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Calibrated 20 MHz tone, typical (function_typ) | 360 to 440 mV | 391.3 mV | tt | schematic, extracted array |
-| Calibrated 20 MHz tone, every corner (function) | 360 to 440 mV | 388.2 mV | ss_cold | schematic, extracted array |
-| SFDR through H13 at 20 MHz | at least 40 dBc | 69.6 dBc | ff_hot | schematic, extracted array |
-| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 61.7 dBc | tt sample 6 | schematic, extracted array |
-| SFDR through H13 at 5 MHz, typical | at least 48 dBc | 75.4 dBc | tt | schematic, extracted array |
-| Fundamental at 5 MHz after calibration | 384 to 416 mV | 398.7 mV | ss_cold | schematic, extracted array |
-| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 394.9 mV | tt sample 8 | schematic, extracted array |
+| Calibrated 20 MHz tone, typical (function_typ) | 360 to 440 mV | 390.8 mV | tt | schematic, extracted array |
+| Calibrated 20 MHz tone, every corner (function) | 360 to 440 mV | 388.6 mV | ss_cold | schematic, extracted array |
+| SFDR through H13 at 20 MHz | at least 40 dBc | 69.57 dBc (numerical error 0.12 dB) | ff_hot | schematic, extracted array |
+| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 61.63 dBc | tt sample 2 | schematic, extracted array |
+| SFDR through H13 at 5 MHz, typical (sine5, calibrated at 80 MHz) | at least 48 dBc | 75.31 dBc | tt | schematic, extracted array |
+| Fundamental at 5 MHz after calibration | 384 to 416 mV | 397.9 mV | ff_hot | schematic, extracted array |
+| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 404.0 mV | tt sample 6 | schematic, extracted array |
 | Enable to done at the 20 MHz setting | at most 2 us | 1.206 us | ss_cold | schematic, extracted array |
-| Flatness from 1 to 20 MHz | at most 1 dB | 0.25 dB | ss_cold | schematic, extracted array |
-| Supply current at 1.8 V, 20 MHz (without the logic's flops, see below) | at most 3 mA | 0.67 mA | tt | schematic, extracted array |
-| Model SFDR against the transistors (model_agreement) | at most 3 dB | 0.67 dB (model 70.87 dBc, transistors 70.20 dBc, both at code 26) | tt | model from block benches on the schematic with the extracted array; transistor tone on the same |
-| Trim span each side of mid-code | at least 20 % | 22.73 % | ss_cold | schematic, extracted array |
+| Flatness from 1 to 20 MHz | at most 1 dB | 0.247 dB | ss_cold | schematic, extracted array |
+| Supply current at 1.8 V, 20 MHz (without the logic's flops, see below) | at most 3 mA | 0.667 mA | tt | schematic, extracted array |
+| Model SFDR against the transistors (model_agreement) | at most 3 dB | 0.60 dB (model 70.78 dBc, transistors 70.18 dBc, both at code 26) | tt | model from block benches on the schematic with the extracted array; transistor tone on the same |
+| Trim span each side of mid-code | at least 20 % | 22.72 % | ss_cold | schematic, extracted array |
 | Largest trim step | at most 1 % | 0.970 % | tt | schematic, extracted array |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.24 mV | tt | schematic |
 | Coefficient generator overshoot | at most 5 % | 0.0066 % | ff_hot | schematic, extracted array |
@@ -84,28 +82,46 @@ and Icarus) and from the logic routed by the stock flow.
 | Setup slack, slow and fast Liberty, 5 % derate (logic_setup_slack) | at least 0 ns | 0.028 ns | slow | routed logic, stock flow |
 | Hold slack, slow and fast Liberty, 5 % derate (logic_hold_slack) | at least 0 ns | 0.119 ns | fast | routed logic, stock flow |
 | Routing and DRC violations (logic_route) | none | 0 | | routed logic, stock flow |
-| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.9 dBc | ff_hot | schematic, extracted array |
-| Calibrated amplitude within 1.5 % (stretch) | 394 to 406 mV | 398.7 mV | ss_cold | schematic, extracted array |
-| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 394.9 mV | tt sample 8 | schematic, extracted array |
+| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.78 dBc (numerical error 0.03 dB) | ff_hot | schematic, extracted array |
+| Calibrated amplitude within 1.5 % (stretch) | 394 to 406 mV | 397.9 mV | ff_hot | schematic, extracted array |
+| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 404.0 mV | tt sample 6 | schematic, extracted array |
+
+The numerical error of the SFDR figures is the difference between CI's
+run at reltol 1e-4 and a copy of the same deck at 1e-5, one pair at each
+corner on the circuit of commit 206c08c, whose sine20 figures equal this
+CI run's to every printed digit: at 20 MHz 0.03 dB at tt (70.24 against
+70.27 dBc), 0.43 dB at ss_cold (70.89 against 71.33) and 0.12 dB at ff_hot
+(69.57 against 69.45); at 5 MHz 0.02, 0.61 and 0.03 dB
+(doc/design_notes.rst, Numerical error of the SFDR figures). The 1 ns step
+limit of sine20 moved its 20 MHz SFDR at tt by 0.06 dB against 200 ps.
 
 The supply current covers every transistor of the IP except the
 calibration logic's flops: the logic is co-simulated from its RTL under
 d_cosim and draws nothing in the run; its kit input and output buffers do.
-The flow bench of the same CI run estimates the routed logic at 503 uW at tt and 320 MHz
-(0.28 mA at 1.8 V, 47 % of it the clock tree), from the switching activity
-of one calibration in a gate-level run of the routed netlist, so the IP
-draws at most about 0.95 mA at tt at 20 MHz.
+The flow bench of the same CI run estimates the routed logic at 503 uW at
+tt and 320 MHz (0.28 mA at 1.8 V, 47 % of it the clock tree), from the
+switching activity of one calibration in a gate-level run of the routed
+netlist, so the IP draws at most about 0.95 mA at tt at 20 MHz.
 
 The project's own rows in signoff/fumsine.toml hold the blocks to their
-budgets, and all were met in the same run: the model's own SFDR at tt was
-70.87 dBc (model_sfdr, at least 60); calibration with iref 9.5 uA at
-ff_hot held code 49 and 391.2 mV, and with 10.5 uA at ss_cold code 9 and
-390.1 mV; the trim step stayed at or under 0.984 % over 8 mismatch samples;
-the coefficient generator settled to 0.1 LSB within 195 ns of enable
-(134 to 195 ns) and 100 ns of a 32 LSB trim step; the drive kept a duty
-error of 4.1 ps or less over mismatch and its tap edges within 2.5 ps of
-the grid, and drew at most 219 uA from vccd; the comparator's offset
-without mismatch stayed within 0.13 mV and it decided within 1.85 ns.
+budgets, and all were met in the same run. The model's H2, H3 and H5 at
+20 MHz lay within 0.27, 0.60 and 0.51 dB of the transistor tone's
+(model_h2, model_h3, model_h5, at most 3 dB; the transistor tone runs
+gear at reltol 1e-4, within 0.17 dB of 1e-5 at each of them), and its own
+SFDR was 70.78 dBc (model_sfdr, at least 60). sine5, calibrating at its
+own 80 MHz clock, held code 26 and 399.4 mV (sine5_amplitude). Calibration
+with 9.5 uA into the iref pin at ff_hot held code 50 and 392.1 mV, and with
+10.5 uA at ss_cold code 8 and 387.2 mV. The trim step stayed at or under
+0.984 % over 8 mismatch samples. With outn loaded as in the whole circuit,
+the coefficient generator settled to 0.1 LSB within 200 ns of enable
+(158 to 200 ns) and 105 ns of a 32 LSB trim step, and the drop at each
+opening of the sampling switches during a search lay within 0.036 LSB of
+its code's settled drop (cg_settle_strobe, at most 0.1 LSB). The drive
+kept a duty error of 4.06 ps or less over mismatch and its tap edges
+within 2.5 ps of the grid, and drew at most 219 uA from vccd; the
+comparator's offset without mismatch stayed within 0.13 mV and it decided
+within 1.85 ns. Every bench that takes iref prints the pin current:
+9.9999 to 10.0004 uA, 9.5005 uA and 10.5000 uA.
 
 The drawn array (fumsine_array.toml, extracted layout, same CI run): DRC
 clean in the kit's KLayout deck and in Magic, LVS matched, the planted
@@ -123,55 +139,50 @@ about -2.3 % (the output pole's share) with the worst draw at -4.62 %, and
 the SFDR had a median of 62.3 dBc and a worst of 51.3 dBc, so every draw
 met the function row and sfdr_20mhz. Before trim, at code 32, the error was
 +2.4 %, +11.9 % and -8.6 % at the three corners, with 1.8 to 2.2 % sigma
-(doc/datasheet.rst, Amplitude before and after trim).
+(doc/datasheet.rst, Amplitude before and after trim). That run predates
+the model's charge slope and tail coupling, the true iref source and the
+re-centred bias, and has not been repeated.
 
 The calibration logic through the stock flow (flow bench, same CI run):
 1717 um² of cells in a 70.0 by 70.0 um block, setup slack 0.028 ns at the
 slow corner and 1.815 ns at the fast one, hold slack 0.227 ns and 0.119 ns,
-no DRC marker and no antenna violation.
+no DRC marker and no antenna violation; its estimate of the logic's power
+is 503 uW at tt and 320 MHz.
 
-Crossed corners (fumsine_crossings.toml in the same CI run, schematic
-with the extracted array, 11 crossings of process, supply, temperature and the res and cap
-corners): the trim step stayed at or under 0.971 % (at most 1 %). The code
-that meets the reference lies from 11.3 to 62.47 with iref at 9.5 uA and
-from 0.43 to 46.8 with 10.5 uA, against 1 to 62: both rows miss by half a
-code at one crossing each, and stay listed in signoff/pending after three
-recorded attempts (doc/design_notes.rst, Trim span against the need).
+Crossed corners (fumsine_crossings.toml in the same CI run, schematic,
+11 crossings of process, supply, temperature and the res and cap
+corners, iref 9.5 and 10.5 uA into the pin): the trim step stayed at or
+under 0.971 % (at most 1 %). The code that meets the reference lies from
+11.75 to 62.41 with iref at 9.5 uA and from 0.69 to 46.58 with 10.5 uA,
+against 1 to 62. At the two crossings above 62 the search holds code 62
+with an amplitude error of +0.05 % and +0.21 %, and at the one below 1
+it holds code 0 with sat and -0.20 %. Both rows stay listed in
+signoff/pending after recorded attempts (doc/design_notes.rst, Trim span
+against the need).
 
 ### CPU
 
-`make test` took 3369 s of wall time and 22 481 s of CPU (374
-core-minutes) in the CI run of commit 61ae038, on an 8-core machine with
-the sign-off runs in parallel and nothing else running, against an aim of
-30 minutes and a limit of 200 core-minutes. The CPU limit is not met, and
-signoff/pending lists it as out of reach. The ngspice runs took 363.2
-core-minutes of it: sine5 9373 s in 11 runs, sine20 5344 s in 11,
-flatness 1977 s in 3, the drive 1500 s in 11, the trim 1005 s in 25, the
-iref benches 856 s in 2, the comparator 826 s in 33, the model's block
-benches and transistor tone 564 s in 14, array_tone 187 s in 3, need
-121 s in 11 and cg_step 37 s in 3. The rest is the stock flow of the logic
-(174 s of wall time), the Verilator builds of the model and its benches,
-the extraction and the three planted faults (309 s of wall time). On a
-machine with two cores this CI would run for over three hours, past its
-limit of 120 minutes.
+`make test` took 2050 s of wall time and 11 961 s of CPU (199
+core-minutes) in the CI run of commit e3c7a68, on an 8-core machine with
+the sign-off runs in parallel and nothing else running, against a limit of
+200 core-minutes and an aim of 30 minutes. The CPU row is met, with a
+margin of one core-minute; CPU figures of CI runs of the same decks have
+differed by up to 15 % on this shared machine. The ngspice runs took 187.5
+core-minutes of it: sine20 5705 s in 11 runs, the drive 1693 s in 11, the
+model's block benches and transistor tone 692 s in 14, the trim 672 s in
+25, the comparator 548 s in 33, sine5 545 s in 1, the iref benches 931 s
+in 2, array_tone 176 s in 3, cg_step 145 s in 3 and need 144 s in 11. The
+rest is the stock flow of the logic, the Verilator builds, the extraction
+and the planted faults.
 
-The 27 whole-circuit runs that the rows need each calibrate over 384
-clocks of their own clock, and at the 440 s that sine20 at tt took alone
-(commit c44e543, the machine otherwise idle) they come to 198
-core-minutes before any block bench (doc/design_notes.rst, Whole-circuit
-CPU against the limit). sine20 at tt took 902 s of CPU at
-commit 5961871 and 431 s at commit 9f30631, two runs side by side on one
-machine (a cut of 2.09 times, from the clock gate, KLU and the shorter
-tone window; doc/design_notes.rst, Whole-circuit CPU); the later commit
-carries the cascodes and the extracted array as well. The comparator's
-step limit cut its 33 runs from 3045 s in the CI run of commit f9bd389
-(427 core-minutes in all) to 1042 s.
-
-CPU time on this shared machine grows with its load, so only runs started
-together compare closely. Totals of CI runs compare only roughly: sine5,
-the same deck in each, took 9921 s in the CI run of f9bd389, 11 461 s in
-that of 98eee47, 9910 s in that of 85e5400 (with make model-mc running
-beside it) and 9373 s in that of 61ae038.
+The CI run of commit 61ae038 took 374 core-minutes, 3369 s of wall time.
+The saving comes from one calibration for the 20, 5 and 1 MHz rows (sine20,
+sine5 and flatness had taken 16 694 s in 25 runs), clocks that stop after
+their own pulses, a 1 ns step limit in the whole-circuit decks, mismatch
+samples that stop once their rows' figures are printed (sine20 after the
+5 MHz tone, the comparator after its offset search) and a trim bench that
+sets its codes without resets (doc/design_notes.rst, One calibration for
+the 20, 5 and 1 MHz rows, and the notes after it).
 
 ## Running
 
@@ -180,7 +191,7 @@ below:
 
 | Command | Does |
 |---|---|
-| `make` | Installs the distribution packages the plots need where they are missing (make setup), builds the calibration logic for co-simulation, draws and extracts the array, runs the typical 20 MHz bench (sine20 at tt), prints its figures and writes doc/sine20_tt.png |
+| `make` | Installs the distribution packages the plots need where they are missing (make setup), builds the calibration logic for co-simulation, draws and extracts the array, runs the typical 20 MHz bench (sine20 at tt, with its 5 and 1 MHz tones after the calibration), prints its figures and writes doc/sine20_tt.png |
 | `make test` | The same set-up, then the measurement and extraction tests (tests/cases), the logic benches (tests/logic), and `signoff run` on every configuration in signoff/ |
 
 CI runs .ci/run, which installs make where it is missing, calls make setup,
