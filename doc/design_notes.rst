@@ -107,7 +107,10 @@ Settling seen at each sampling instant
    kicks the hold capacitor about 270 mV low, and its reconnection pulls
    outn down by about 0.5 LSB, which recovers with a tail near 90 ns. The
    always-clear and always-keep searches gave 0.0225 and 0.0239 LSB at
-   ss_cold against 0.0222 for the search to 26.
+   ss_cold against 0.0222 for the search to 26. The bench changes the code
+   on a clk edge, while the logic's trim leaves the step clock's flops up
+   to 2 ns later at the slow corner, so the real interval to the opening
+   is up to 2 ns shorter than the bench's 45 clocks (140.6 ns).
 
 Bias
 ----
