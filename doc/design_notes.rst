@@ -1010,9 +1010,14 @@ Whole-circuit CPU against the limit
    1 MHz rows, and the three notes after it) the CI run of commit e3c7a68
    took 199 core-minutes and 2050 s of wall time on 8 cores: the 14
    whole-circuit runs 7181 s, the block benches 4070 s of ngspice, and
-   the flow, Verilator builds, extraction and faults the rest. The limit is
-   met with a margin of one core-minute, so a bench added later must pay
-   for itself. Looked at and not taken: a 50 ps step limit in the drive
-   bench's 320 MHz run halves that run, but moved the duty error by 0.1 ps
-   and the tap skew by 0.4 ps at tt, more than the 20 ps run's own
-   difference from a 10 ps run (0.03 and 0.2 ps).
+   the flow, Verilator builds, extraction and faults the rest. The CI run
+   of commit e09533a, the same decks, took 207 core-minutes (2104 s), with
+   every bench but the trim 2 to 13 % slower (the trim 4 % faster) and
+   every figure the same, so the limit is
+   not met reliably and ci_cpu stays listed. Looked at and not taken, each
+   because it moved a figure of its bench by more than that bench's own
+   numerical error: a 50 ps step limit in the drive bench's 320 MHz run
+   halves that run, but moved the duty error by 0.1 ps and the tap skew by
+   0.4 ps at tt, against 0.03 and 0.2 ps between its 20 ps and 10 ps runs;
+   a 5 ns limit in its 16 MHz run saved 14 s a run and moved the duty
+   error from 0.47 to 1.05 ps and the lowest crossing by 0.7 %.

@@ -162,10 +162,11 @@ states plainly that nothing covers it yet.
        The CI run of commit 61ae038 still took 374 core-minutes (56
        minutes on 8 cores), because the locked rows needed 27
        whole-circuit runs; with one calibration for the 20, 5 and 1 MHz
-       rows (V1) the CI run of commit e3c7a68 took 199 core-minutes (34
-       minutes).
+       rows (V1) the CI runs of commits e3c7a68 and e09533a took 199 and
+       207 core-minutes (34 and 35 minutes), so the limit is still not met
+       reliably.
      - .ci/run prints the CPU of make test and of each bench's ngspice
-       runs; the README records both.
+       runs; the README records both; signoff/pending lists ci_cpu.
    * - F2
      - The trim did not cover the load over temperature and iref: at
        crossings of the specification's ranges the search ended at code 0
@@ -275,8 +276,9 @@ that later work mends say plainly that nothing covers them yet.
        codes as the three decks it replaced at every corner, with every
        fundamental within 0.003 % and every SFDR within 0.33 dB.
      - .ci/run's CPU printout: make test took 199 core-minutes in the CI
-       run of commit e3c7a68 (2050 s of wall time on 8 cores), against 374
-       in that of commit 61ae038.
+       run of commit e3c7a68 (2050 s of wall time on 8 cores) and 207 in
+       that of commit e09533a, the same decks, against 374 in that of
+       commit 61ae038; ci_cpu stays in signoff/pending.
    * - V2
      - The benches fed iref through 10 Mohm to the bench rail, 0.097 uA
        more than the source at tt, so the "9.5 uA" runs applied about

@@ -38,7 +38,9 @@ until the full-scale drop across a load equals a supply-referred reference.
 
 All figures below come from the CI run of commit e3c7a68 on a clean clone
 (`.ci/run` with an empty HOME and shared/ beside it, 2026-12-21), which
-exited 0. fumsine.toml ended SIGNOFF PASS, with every row met and its three
+exited 0. The CI run of commit e09533a, which changes only documents and
+signoff/pending, exited 0 with every figure of every sign-off table equal
+and the same verdicts. fumsine.toml ended SIGNOFF PASS, with every row met and its three
 planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
 fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows, listed in
 signoff/pending as out of reach with their best figures.
@@ -163,12 +165,13 @@ against the need).
 ### CPU
 
 `make test` took 2050 s of wall time and 11 961 s of CPU (199
-core-minutes) in the CI run of commit e3c7a68, on an 8-core machine with
-the sign-off runs in parallel and nothing else running, against a limit of
-200 core-minutes and an aim of 30 minutes. The CPU row is met, with a
-margin of one core-minute; CPU figures of CI runs of the same decks have
-differed by up to 15 % on this shared machine. The ngspice runs took 187.5
-core-minutes of it: sine20 5705 s in 11 runs, the drive 1693 s in 11, the
+core-minutes) in the CI run of commit e3c7a68, and 2104 s and 12 458 s
+(207 core-minutes) in that of commit e09533a, the same decks, each on an
+8-core machine with the sign-off runs in parallel and nothing else
+running, against a limit of 200 core-minutes and an aim of 30 minutes.
+The CPU limit is therefore not met reliably, and signoff/pending lists
+ci_cpu with both figures. In the run of e3c7a68 the ngspice runs took
+187.5 core-minutes: sine20 5705 s in 11 runs, the drive 1693 s in 11, the
 model's block benches and transistor tone 692 s in 14, the trim 672 s in
 25, the comparator 548 s in 33, sine5 545 s in 1, the iref benches 931 s
 in 2, array_tone 176 s in 3, cg_step 145 s in 3 and need 144 s in 11. The
