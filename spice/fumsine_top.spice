@@ -1,7 +1,14 @@
 .subckt fumsine_top vdda vccd vss clk en iref vref outp outn done sat trim5 trim4 trim3 trim2 trim1 trim0
 
-xdrive clk run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss fumsine_drive
-xcal clk en cmp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on run sample strobe done sat vccd vss fumsine_cal
+* input clock gate
+* With en low nothing of the IP is clocked. The gate opens on the first low
+* phase after en rises, so the logic's reset release sees whole clocks, and a
+* short first pulse from en moving at a clock edge reaches only flops that
+* are still held in reset.
+xclkgate clk en vss vss vccd vccd clkg sky130_fd_sc_hd__dlclkp_1 $ two clock pins, about 5 fF
+
+xdrive clkg run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss fumsine_drive
+xcal clkg en cmp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on run sample strobe done sat vccd vss fumsine_cal
 xbias vdda vss iref ix vcn vcp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on fumsine_bias
 xarray vdda vss ix vcn vcp outp outn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 fumsine_array
 xloads vdda outp outn vss fumsine_loads
@@ -10,6 +17,7 @@ xcomp vdda vss outn vref sample strobe cmp fumsine_comp
 * wire load estimates between blocks: gate drives run from the drive
 * block to the switch row, outputs from the switch row to the loads and
 * the pins
+cw_clkg clkg vss 15f
 cw_p0 p0 vss 10f
 cw_p1 p1 vss 10f
 cw_p2 p2 vss 10f
