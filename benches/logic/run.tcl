@@ -46,16 +46,28 @@ if {[catch {exec sh -c "cd '$folder' && '$bench' +model_params='$params' > '$log
 set failures [count_in $log failures]
 
 # reset test
+# the sequence with a free clock and with the top's clock gate, then en
+# high from power-up; each run prints its own count
 set program [file join $folder reset.vvp]
-set log [file join $folder reset.log]
+set log [file join $folder reset_build.log]
 if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $program [file join $root rtl fumsine_cal.sv] \
                 [file join $root tests logic fumsine_cal_reset_tb.sv] > $log 2>@1}]} {
     fail "iverilog could not build the reset test (see $log)"
 }
-if {[catch {exec sh -c "vvp -n '$program' >> '$log' 2>&1"}]} {
-    fail "the reset test stopped (see $log)"
+set unknowns 0
+foreach {run plusarg} {free_clock {} clock_gate +clock_gate power_up +power_up} {
+    set log [file join $folder reset_$run.log]
+    if {[catch {exec sh -c "vvp -n '$program' $plusarg > '$log' 2>&1"}]} {
+        fail "the reset test stopped in its $run run (see $log)"
+    }
+    incr unknowns [count_in $log reset_unknowns]
 }
-set unknowns [count_in $log reset_unknowns]
+
+# the power-up run tests nothing unless the outputs were unknown before en fell
+set log [file join $folder reset_power_up.log]
+set power_up_unknowns [count_in $log power_up_unknowns]
+if {$power_up_unknowns < 1} { fail "no output was unknown before the falling en (see $log)" }
 
 puts "failures = $failures"
 puts "reset_unknowns = $unknowns"
+puts "power_up_unknowns = $power_up_unknowns"
