@@ -3,11 +3,25 @@
 set results $env(FLOW_RESULTS)
 set corner $env(FLOW_CORNER)
 set lib $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-set views {slow ss_n40C_1v60 fast ff_n40C_1v95 typical tt_025C_1v80}
+set views {slow ss_n40C_1v60 fast ff_n40C_1v95 typical tt_025C_1v80
+    typical_idle tt_025C_1v80 hot_idle ff_100C_1v95}
 
 read_db $results/6_final.odb
 read_liberty $lib/sky130_fd_sc_hd__[dict get $views $corner].lib
 read_spef $results/6_final.spef
+
+# idle leakage
+# With en low the clock gate upstream stops clk, so the idle sessions read
+# no constraints and hold every input low. Only the leakage part is used.
+if {[string match *_idle $corner]} {
+    set_power_activity -input -density 0 -duty 0
+    regexp {_(\d)v(\d+)$} [dict get $views $corner] -> volts hundredths
+    puts "report: supply_v $volts.$hundredths"
+    report_power
+    report_power -format json > $env(FLOW_OUT)/power_$corner.json
+    exit
+}
+
 read_sdc $env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 

@@ -71,7 +71,7 @@ set env(FLOW_RESULTS) $results
 set env(FLOW_SDC) $flow/fumsine_cal.sdc
 set env(FLOW_OUT) $out
 set env(FLOW_VCD) $out/power/calibration.vcd
-foreach corner {slow fast typical} {
+foreach corner {slow fast typical typical_idle hot_idle} {
     set env(FLOW_CORNER) $corner
     if {[catch {exec openroad -no_init -threads 2 -exit $flow/report.tcl >& $out/report_$corner.log}]} {
         puts [tail $out/report_$corner.log]
@@ -90,11 +90,27 @@ set drc [figure $out/report_typical.log {^report: drc_markers (\S+)$}]
 set antenna [figure $out/report_typical.log {^report: antenna_nets (\S+)$}]
 
 package require json
-set channel [open [need $out/power.json]]
-set power [json::json2dict [read $channel]]
-close $channel
-if {[catch {dict get $power Total total} total] || ![string is double -strict $total] || !($total > 0 && $total < 1)} {
-    fail "no usable total power in $out/power.json"
+
+# one part of the Total group of a power report, in W
+proc power_part {file part} {
+    set channel [open [need $file]]
+    set power [json::json2dict [read $channel]]
+    close $channel
+    if {[catch {dict get $power Total $part} value] || ![string is double -strict $value] || !($value > 0 && $value < 1)} {
+        fail "no usable $part power in $file"
+    }
+    return $value
+}
+
+set total [power_part $out/power.json total]
+
+# idle leakage, as a current at each Liberty's own supply
+set idle {}
+foreach corner {typical_idle hot_idle} {
+    set leakage [power_part $out/power_$corner.json leakage]
+    set volts [figure $out/report_$corner.log {^report: supply_v (\S+)$}]
+    dict set idle $corner uw [expr {$leakage * 1e6}]
+    dict set idle $corner ua [expr {$leakage * 1e6 / $volts}]
 }
 
 puts "flow: [format %.0f $elapsed] s wall, in $out"
@@ -104,4 +120,9 @@ puts "flow: power at tt, 320 MHz, with the activity of one calibration from the 
 puts "setup_slack_ns = [format %.3f [tcl::mathfunc::min {*}$setup]]"
 puts "hold_slack_ns = [format %.3f [tcl::mathfunc::min {*}$hold]]"
 puts "violations = [expr {$drc + $antenna}]"
+puts "flow: idle leakage with en low and the clock stopped, from the routed design at tt_025C_1v80 and at ff_100C_1v95, the kit's hottest fast Liberty and the nearest to ff_hot's 1.98 V and 85 C"
 puts "power_uw = [format %.1f [expr {$total * 1e6}]]"
+puts "idle_uw = [format %.6f [dict get $idle typical_idle uw]]"
+puts "idle_ua = [format %.6f [dict get $idle typical_idle ua]]"
+puts "idle_hot_uw = [format %.3f [dict get $idle hot_idle uw]]"
+puts "idle_hot_ua = [format %.3f [dict get $idle hot_idle ua]]"
