@@ -217,6 +217,23 @@ Trim span against the need
    stay listed in signoff/pending with these figures (need bench at commit
    8a1b25d, signoff sim at every crossing, schematic).
 
+Wake-up of the master gate line
+   The master gate line carries the gates of 220 long fingers, so after
+   the supplies and iref come up it settles with a time constant near
+   0.5 us. Copies of the startup deck with the clock stopped and en held
+   low until 12 us (circuit of commit 6f9ab7a, outside CI) put the
+   full-scale current within 0.1 LSB of its settled value 3.40, 3.83 and
+   4.21 us after the supplies and iref were valid at ss_cold, tt and
+   ff_hot with iref 9.5 uA, and 3.30 us at ss_cold with 10 uA. The hot
+   corner is the slow one, not the cold one: at the same current the hot
+   devices have the least gm. The startup bench therefore runs at ff_hot
+   with 9.5 uA, where the load is also lowest, and took over the rows of
+   cal_iref_low, the same corner and current calibrated from a settled
+   bias (code 50 and 392.1 mV in the CI run of commit e3c7a68; the first
+   startup run gave code 50 and 392.08 mV after power-up). The datasheet
+   states a wake-up time of 5 us, 0.8 us (near two time constants) beyond
+   the slowest case, so no start-up charge path was added.
+
 Drive
 -----
 
@@ -327,6 +344,21 @@ Glitch on cmp near the trip point
 Ringing on the vref pin in the bench
    Trapezoidal integration rang on the vref node while the sampling
    switches were open, so the comparator bench integrates with gear.
+
+Minimum-length pfets in standby
+   The first standby run drew 2.64 uA at ff_hot with iref removed, en low
+   and the clock stopped, against 1 uA: 2.14 uA from the drive and
+   0.50 uA from vdda. At the minimum length of 0.15 um the kit's pfet_01v8
+   leaks about 37 nA/um at ff_hot with its gate off (147 nA for w = 4 at
+   1.98 V), and at 0.18 um 0.93 nA for the same width with 0.80 times the
+   on-current (operating points outside CI). The comparator's clock
+   buffers, output inverters and SR latch have pfets off with the full
+   supply across them while disabled (xstrobe_p2 147 nA, xset_p and
+   xreset_p 75 nA each). Those pfets are now 0.18 um long and 1.25 times
+   as wide, and the comparator's vdda share fell to 0.11 uA. The
+   comparator bench gave offsets of 0.044, -0.054 and 0.122 mV and
+   decision times of 1.45, 1.94 and 1.13 ns at tt, ss_cold and ff_hot
+   (0.015, -0.073, 0.132 mV and 1.37, 1.85, 1.08 ns before).
 
 Calibration logic
 -----------------
@@ -444,6 +476,16 @@ Transistor tone of the model bench converged with gear
 
 Simulation
 ----------
+
+Balance point of the comparator's latch
+   The comparator's NOR latch holds its last decision while both inputs
+   are low, and its balance point, both outputs near 1 V with crowbar
+   current in both halves, is an operating point as well. A second
+   transient in the standby deck, with iref altered from 0 to 10 uA,
+   started there and drew 363 uA in place of 206 uA until the clock
+   perturbed it. A .nodeset acts on the first operating point only, so the
+   standby deck keeps one transient with the nodeset, and the idle
+   current comes from the startup run before en.
 
 False operating points with device bypass
    With ngspice's bypass option on, the operating point of the trim bench
@@ -660,6 +702,9 @@ Whole-circuit CPU
    +0.97 dB at tt, -1.82 dB at ss_cold and -1.12 dB at ff_hot, and the
    fundamental by up to 0.18 %; it also gave false operating points in the
    trim bench (False operating points with device bypass). It is not kept.
+   A third try, sine20 at tt and ss_cold on the circuit of commit 9133b3f
+   (outside CI), took 24 % less CPU and moved H2 at tt from -74.3 to
+   -70.9 dBc and the 5 MHz SFDR at ss_cold from 77.5 to 71.6 dBc.
 
 Time points set by the clock edges
    Each clock edge of a whole-circuit bench is a pair of source
