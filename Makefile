@@ -82,6 +82,7 @@ test: setup $(COSIM) test-cases test-logic signoff
 test-cases:
 	tclsh tests/run_cases.tcl
 	tclsh tests/run_reduce.tcl
+	tclsh tests/johnson_correction.tcl
 
 # calibration logic benches: Icarus at several step counts, then the
 # default logic under Verilator with the co-simulation's flags

@@ -34,7 +34,7 @@ cw_run run vss 12f
 cw_runb runb vss 8f
 
 * johnson counter
-xff0 clkp qn7 run vss vss vccd vccd q0 qn0 sky130_fd_sc_hd__dfrbp_1
+xff0 clkp d0 run vss vss vccd vccd q0 qn0 sky130_fd_sc_hd__dfrbp_1
 xff1 clkp q0 run vss vss vccd vccd q1 qn1 sky130_fd_sc_hd__dfrbp_1
 xff2 clkp q1 run vss vss vccd vccd q2 qn2 sky130_fd_sc_hd__dfrbp_1
 xff3 clkp q2 run vss vss vccd vccd q3 qn3 sky130_fd_sc_hd__dfrbp_1
@@ -42,6 +42,14 @@ xff4 clkp q3 run vss vss vccd vccd q4 qn4 sky130_fd_sc_hd__dfrbp_1
 xff5 clkp q4 run vss vss vccd vccd q5 qn5 sky130_fd_sc_hd__dfrbp_1
 xff6 clkp q5 run vss vss vccd vccd q6 qn6 sky130_fd_sc_hd__dfrbp_1
 xff7 clkp q6 run vss vss vccd vccd q7 qn7 sky130_fd_sc_hd__dfrbp_1
+
+* sequence correction
+* D0 = MAJ(Q_N7, Q0, Q_N3) equals Q_N7 in every Johnson state and brings each of the
+* other 240 states into the sequence within 13 clocks, so a counter that starts with
+* run already high still settles within one output cycle. The dummy puts the same pin
+* on each complement, so the correction loads Q and Q_N of flops 0, 3 and 7 alike.
+xfix qn7 q0 qn3 vss vss vccd vccd d0 sky130_fd_sc_hd__maj3_1 $ one gate after Q, well inside a clock at ss_cold
+xfixd q7 qn0 q3 vss vss vccd vccd fix_dummy sky130_fd_sc_hd__maj3_1 $ load match only, output open
 
 * gate drivers
 * Q and Q_N of a dfrbp rise and fall through different paths, so they are only

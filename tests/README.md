@@ -33,6 +33,15 @@ netlist whose comment lines state what the output must hold:
 | `* expect absent REGEX` | no output line matches |
 | `* expect-fail TEXT` | the script exits non-zero and prints TEXT |
 
+## Counter correction
+
+`tclsh tests/johnson_correction.tcl` (part of `make test`) checks the drive's
+correction function D0 = MAJ(Q_N7, Q0, Q_N3), written out in the script, over
+all 256 counter states. It fails if the function differs from Q_N7 in a
+Johnson state or if a state outside the sequence needs more than 16 clocks
+to reach it. The script holds its own copy of the function, so a change to
+the drive's netlist must be made there as well.
+
 ## Logic benches
 
 tests/logic holds the self-checking Icarus bench of the calibration logic
