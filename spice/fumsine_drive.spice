@@ -10,10 +10,13 @@ xgate clk run vss vss vccd vccd gclk sky130_fd_sc_hd__dlclkp_1 $ drives only the
 * clkn clocks the tap pull-downs and clkp the pull-ups and the counter. clkp comes one
 * inverter after clkn, so the counter switches only after every tap is closed, and at
 * the falling edge each tap pulls one node down just before it pulls the other up.
+* Every pfet of the drive is 0.18 long, because at the minimum length the kit's pfet
+* leaks about 37 nA/um at ff_hot, 2.1 uA over the drive with run low. At 0.18 it leaks
+* about 0.1 nA/um and needs about 1.25 times the width for the same current.
 xclkbuf gclk vss vss vccd vccd clkb sky130_fd_sc_hd__clkbuf_2
-xmpcn clkn clkb vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clkn rising times every tap, about 80 fF
+xmpcn clkn clkb vccd vccd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clkn rising times every tap, about 80 fF
 xmncn clkn clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feet off before clkp rises
-xmpcp clkp clkn vccd vccd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 100 fF with the flop clocks
+xmpcp clkp clkn vccd vccd sky130_fd_pr__pfet_01v8 w=12.5 l=0.18 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ about 100 fF with the flop clocks
 xmncp clkp clkn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast falling clkp keeps the overlap short
 
 * counter reset
@@ -22,7 +25,7 @@ xmncp clkp clkn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=2
 * rising edge, so it rises in a high phase, while the gate still holds clkp low. The
 * counter leaves reset with its clock low, and the first gated rising edge, more than
 * half a clock later, sets flop 0.
-xmprb runb run vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
+xmprb runb run vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
 xmnrb runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not timed
 
 * wire estimates
@@ -61,24 +64,27 @@ xtap7 q7 qn7 clkn clkp runb p7 n7 vccd vss fumsine_drive_tap
 
 * clocked inverters
 * The clock devices sit next to ap and an, so a data edge while they are off moves no
-* charge onto the latch.
+* charge onto the latch. The pfets are 0.18 long against leakage. The clocked pull-ups
+* are scaled by 1.35 from their sizes at 0.15 (4 and 3) rather than by the 1.25 that
+* matches the current, because the longer pfet loses more at mid swing and its gate
+* loads clkp. That holds the lowest crossing, at ff_hot, near 60 % of vccd.
 xmnq nfoot q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 ps sigma at the crossing
 xmnc ap clkn nfoot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 ps sigma at the crossing
-xmpq phead q vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance under the clock device
-xmpc ap clkp phead vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pull-up about as fast as the pull-down
+xmpq phead q vccd vccd sky130_fd_pr__pfet_01v8 w=5.4 l=0.18 ad=1.57 as=1.57 pd=11.38 ps=11.38 $ low resistance under the clock device
+xmpc ap clkp phead vccd sky130_fd_pr__pfet_01v8 w=4.05 l=0.18 ad=1.17 as=1.17 pd=8.68 ps=8.68 $ pull-up about as fast as the pull-down
 xmnqn nfootn qn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the p side
 xmncn an clkn nfootn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the p side
-xmpqn pheadn qn vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the p side
-xmpcn an clkp pheadn vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the p side
+xmpqn pheadn qn vccd vccd sky130_fd_pr__pfet_01v8 w=5.4 l=0.18 ad=1.57 as=1.57 pd=11.38 ps=11.38 $ same as the p side
+xmpcn an clkp pheadn vccd sky130_fd_pr__pfet_01v8 w=4.05 l=0.18 ad=1.17 as=1.17 pd=8.68 ps=8.68 $ same as the p side
 
 * reset without a clock
 xmnrs an runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only has to tip the keeper
 xmnrd ap vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off, matches the reset drain on an
 
 * aligner
-xmpa an ap vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper, the clocked inverters do the switching
+xmpa an ap vccd vccd sky130_fd_pr__pfet_01v8 w=0.52 l=0.18 ad=0.15 as=0.15 pd=1.62 ps=1.62 $ weak keeper, as strong as a minimum one at 0.15, the clocked inverters do the switching
 xmna an ap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper
-xmpb ap an vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper
+xmpb ap an vccd vccd sky130_fd_pr__pfet_01v8 w=0.52 l=0.18 ad=0.15 as=0.15 pd=1.62 ps=1.62 $ weak keeper
 xmnb ap an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper
 
 * wire estimates
@@ -86,8 +92,8 @@ cw_ap ap vss 1f
 cw_an an vss 1f
 
 * output stage
-xmpp p ap vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with the nfet sets the crossing near 2/3 of vccd
+xmpp p ap vccd vccd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with the nfet sets the crossing near 2/3 of vccd
 xmnp p ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold delays the rising gate against the falling one
-xmpn n an vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the p side
+xmpn n an vccd vccd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the p side
 xmnn n an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the p side
 .ends
