@@ -232,7 +232,14 @@ Wake-up of the master gate line
    bias (code 50 and 392.1 mV in the CI run of commit e3c7a68; the first
    startup run gave code 50 and 392.08 mV after power-up). The datasheet
    states a wake-up time of 5 us, 0.8 us (near two time constants) beyond
-   the slowest case, so no start-up charge path was added.
+   the slowest case, so no start-up charge path was added. Copies of the
+   startup deck with en earlier (circuit of commit 1f872b2, outside CI)
+   show what a short delay does. At 2.5 us, half the stated time, the
+   search still held code 50, but the tone was 391.58 mV against 392.08,
+   because the current went on rising after the decisions; the wake-up
+   measurement failed, as it must, since the current was not settled at
+   en. At 0.5 us the first decisions saw too little current, every bit was
+   kept, and the search held code 63 with sat.
 
 Drive
 -----
@@ -322,6 +329,40 @@ Clock running through calibration
    switched, and 300 ns of calibration (sine20 at tt, KLU) took 18633
    Newton iterations, against 14752 with the gate at the input and no
    synchroniser and 26220 with no gate.
+
+Counter locked outside the Johnson sequence
+   With D0 = Q_N7 the counter maps its 240 states outside the Johnson
+   sequence among themselves, so a counter that powers up with run high
+   can stay out of the sequence for good. An enumeration of the 256
+   states over every maj3 of Q_N7 and two other flop outputs found one
+   function that returns from every state within 16 clocks: D0 =
+   MAJ(Q_N7, Q0, Q_N3), equal to Q_N7 in every Johnson state, back within
+   13 clocks (01100100 and 10011011, q0 first, take the longest). The next
+   best, MAJ(Q_N7, Q0, Q_N5), takes 19. One kit maj3_1 forms D0, and a
+   dummy maj3_1 on the complements keeps the pin loads of flops 0, 3 and 7
+   equal. tests/johnson_correction.tcl repeats the enumeration in make
+   test-cases, and the drive_recovery bench starts three copies of the
+   drive in one transient from 01100100, 10011011 and 10100000 (a lock-up
+   loop of the old counter): 13 clocks at tt, ss_cold and ff_hot. With the
+   correction alone (commit fb0e08a) the drive rows stayed met, with a
+   duty error of 0.096/0.626 ps at 320/16 MHz at tt and 4.97 ps at worst
+   over the mismatch run.
+
+Minimum-length pfets of the drive in standby
+   With run low each tap's output pfet xmpp, its clocked pull-up stack and
+   the clkp buffer's pfet sit off with the full supply across them. At
+   0.15 um they drew 2.14 uA at ff_hot. Every pfet of the drive is now
+   0.18 um long, and the drive draws 24 nA there (operating points of the
+   drive alone at ff_hot, outside CI). The longer pfet has a higher
+   threshold and loses more current at half gate drive than at full, so
+   1.25 times the width gave the clocked pull-ups 0.49 to 0.59 of their
+   old current at mid swing at ff_hot, and the p and n halves overlapped
+   27 ps in place of 20 ps at tt. The clocked pull-ups are 1.35 times as
+   wide (1.45 took the lowest crossing at ff_hot to 58.9 %), the output
+   stages and clock buffers 1.25 times, and the keepers 0.52 um. The lowest
+   crossing spreads from 60.6 % (ff_hot) to 76.8 % (ss_cold), against 60.3
+   to 73.7 % before, and the drive draws 204 uA at 320 MHz at tt against
+   183 uA (drive bench at each corner, commit e16950d).
 
 Comparator
 ----------
@@ -476,6 +517,16 @@ Transistor tone of the model bench converged with gear
 
 Simulation
 ----------
+
+Start states of the recovery bench
+   The recovery bench first ran each start state in its own transient
+   with alterparam and reset. After a reset every let of the control
+   script ran about 30 times slower with the kit's models loaded (about
+   5 s a state), and .ic is ignored by the op command, so the three start
+   states are three copies of the drive, each with its own clock resistor,
+   run buffer and gate load, in one transient. The bench reads logic levels
+   only and runs at a 500 ps step with reltol 1e-3 and bypass; a copy at
+   20 ps with the project's settings gave the same counts.
 
 Balance point of the comparator's latch
    The comparator's NOR latch holds its last decision while both inputs
