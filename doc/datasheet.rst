@@ -41,7 +41,8 @@ Block diagram
                          +--+---------------+  +--------------------------+
                             | run, strobe,  |         ^ gates p[7:0], n[7:0]
                             | sample, done  |         |
-   clk --> drive: clock gate, 8 x dfrbp Johnson counter, retimed gate drivers
+   clk --> clock gate, enabled by en, to the logic and the drive
+           drive: run gate, self-correcting 8 x dfrbp Johnson counter, retimed gate drivers
 
 Pins
 ----
@@ -68,15 +69,18 @@ Pins
    * - clk
      - input
      - vccd
-     - Clock at 16 times the output frequency, 16 to 320 MHz
+     - Clock at 16 times the output frequency, 16 to 320 MHz; gated off
+       inside while en is low, so it may run or stop
    * - en
      - input
      - vccd
-     - Enable, asynchronous; a rising edge starts calibration
+     - Enable, asynchronous; a rising edge starts calibration. Low while
+       the supplies come up and before iref is removed
    * - iref
      - input
      - vdda
-     - Reference current, 10 uA +- 5 % into the pin
+     - Reference current, 10 uA +- 5 % into the pin; with it removed and
+       en low the IP is off
    * - vref
      - input
      - vdda
@@ -101,9 +105,11 @@ Pins
 Operation
 ---------
 
-While en is low the logic is reset, the counter holds every tap on outn and
-the trim legs are steered to a dump while the master bias stays on. A
-rising en releases the logic through a two-flop synchroniser. The search
+While en is low a kit clock gate at the clk pin holds the IP's clock
+low, the logic is reset, the counter holds every tap on outn and the trim
+legs are steered to a dump while the master bias stays on. The gate opens
+at the first low phase of clk after en rises, and the logic's reset is
+released through a two-flop synchroniser. The search
 register steps once every 16 clocks, on a clock divided from clk. Six steps
 are left for the coefficient generator to settle, and then each of the six
 bits takes three steps, MSB first. The bit is set at the start of its first
@@ -154,6 +160,79 @@ the slow corner), so done and the step's measuring state are taken over
 into the clk domain at prescaler count 9, a whole clock after the step
 edge, and only those two flops see the step clock's outputs.
 
+Power states and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every current of the IP is fed forward from iref, so with iref removed it
+draws only leakage, and with en low nothing of it is clocked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Condition
+     - Supply current, vdda and vccd
+     - Leaving it
+   * - off
+     - iref removed, en low
+     - 0.14 uA at ff_hot with clk stopped, 3.10 uA with clk at
+       320 MHz (standby bench); the logic's leakage adds an estimated
+       1.13 uA at ff and 100 C (0.0004 uA at tt)
+     - iref applied; en may rise after the wake-up time
+   * - idle
+     - iref present, en low
+     - 195 uA at ff_hot with iref 9.5 uA and clk stopped, 198 uA
+       with clk at 320 MHz (startup bench, before en)
+     - en rises; calibration starts at the first clock
+   * - running
+     - en high
+     - 0.702 mA at tt with the 20 MHz tone (sine20), plus the logic's
+       estimated 0.28 mA
+     - en falls; the logic resets at once
+
+The off and idle figures come from the CI run of commit 740ade5 (schematic
+with the extracted array). The logic's leakage is the routed logic's total
+leakage in OpenSTA's power report with no activity, read from the kit's
+tt_025C_1v80 and ff_100C_1v95 Liberty (flow bench, same run); that corner
+is 15 C hotter and 30 mV lower than ff_hot, so the figure is an upper
+estimate. With clk running while disabled, only the clock gate at the pin
+switches, which accounts for the difference between the clocked and
+stopped figures.
+
+The IP has no power-on reset of its own, so the following conditions
+apply:
+
+- en must be low while vdda and vccd come up. With en high from
+  power-up the logic's registers come up unknown and stay so; a falling en
+  clears them (the logic bench's reset test starts with en high and 12 of
+  the 13 outputs unknown, and none is unknown after the first falling en).
+- en may rise no sooner than the wake-up time, 5 us, after vdda, vccd and
+  iref are valid.
+- en must be low before iref is removed. iref removed while en is high
+  leaves done high as ix decays, and iref returning during a search holds
+  a wrong code without sat.
+
+The master gate line carries the gates of 220 long fingers and settles
+with a time constant near 0.5 us. The startup bench ramps vdda, vccd and
+iref from zero over 1 us with the clock stopped at ff_hot and iref 9.5 uA,
+where the line settles slowest; the full-scale current came within 0.1 LSB
+of its settled value 4.21 us after the supplies and iref were valid.
+With en at the stated 5 us it held code 50, the code of a calibration
+from a settled bias, and a 392.1 mV tone. Runs outside CI with the clock
+stopped and iref 9.5 uA (circuit of commit 6f9ab7a) put the same settling
+at 3.40 us (ss_cold) and 3.83 us (tt). With
+en at half the stated delay (2.5 us) the code was still 50 and the tone
+391.58 mV, 0.13 % low, because the current went on rising after the
+search; with en at 0.5 us every bit was kept and the search held code 63
+with sat (runs outside CI, circuit of commit 1f872b2, before the
+drive's longer pfets and its sequence correction).
+
+The counter corrects its own sequence: D0 is the majority of Q_N7, Q0 and
+Q_N3, which equals Q_N7 in every Johnson state and brings every other
+state into the sequence within 13 clocks. A counter that powers up with
+run high therefore settles within one output cycle (drive_recovery bench,
+three start states at ss_cold, 13 clocks).
+
 Devices
 ~~~~~~~
 
@@ -177,7 +256,7 @@ steps stay under 1 % over the mismatch run (trim_step_mismatch).
 Characteristics
 ---------------
 
-Every row below comes from the CI run of commit e3c7a68 on a clean clone
+Every row below comes from the CI run of commit 740ade5 on a clean clone
 (doc/plots/rows.tcl made the table from its sign-off tables). Corners: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff,
 1.98 V, 85 C, low R and C), vccd equal to vdda, 1 pF a side, iref from
@@ -217,8 +296,11 @@ Numerical error of the SFDR figures):
      - 69.57, 69.45 dBc
      - 73.78, 73.74 dBc
 
-The 1e-4 column equals the CI run; the 1e-5 runs are copies of its decks
-run outside CI. A 1 ns step limit in place of 200 ps moved the 20 MHz
+The 1e-4 column equals the CI run of commit e3c7a68, on the circuit
+before the drive's 0.18 um pfets, its sequence correction and the clock
+gate at the clk pin, and the 1e-5 runs are copies of its decks run outside
+CI. The error was not measured again on this circuit, whose 20 MHz SFDR is
+70.37, 63.34 and 69.64 dBc at tt, ss_cold and ff_hot. A 1 ns step limit in place of 200 ps moved the 20 MHz
 SFDR at tt by 0.06 dB. The mismatch samples were not run at 1e-5.
 
 Spectra
@@ -238,7 +320,7 @@ The images at the 15th and 17th harmonics are not cancelled by the taps.
 At 20 MHz the output pole (1.5 kohm on 1.15 pF, 92 MHz) takes them to
 -32.8 to -34.5 dBc (H15) and -34.9 to -36.6 dBc (H17) over the three
 corners (sine20), and at 5 MHz, where the pole does little, they are
--25.7 dBc (H15) and -27.3 dBc (H17) at tt (sine5), in the same CI run.
+-25.7 dBc (H15) and -27.2 dBc (H17) at tt (sine5), in the same CI run.
 
 Amplitude before and after trim
 -------------------------------
@@ -248,14 +330,14 @@ so the amplitude before trim is set by the load's resistance and the
 coefficient generator's gain at code 32. The trim bench puts the drop at
 code 32 with 10 uA into the iref pin at 209.9 mV at tt, 231.0 mV at
 ss_cold and 186.1 mV at ff_hot, that is +4.3 %, +14.8 % and -7.6 %
-against the 201.3 mV that gives 400 mV (CI run of commit e3c7a68), before
+against the 201.3 mV that gives 400 mV (CI run of commit 740ade5), before
 the tolerance of iref (+-5 %) is added. After trim the 5 MHz fundamental of
 the transistor runs lies at 397.9 to 399.4 mV over the corners (-0.5 % to
--0.1 %) and at 396.8 to 404.0 mV over the mismatch run (-0.8 % to
-+1.0 %). At 20 MHz the output pole (92 MHz) takes the fundamental 2.2 %
+-0.1 %) and at 396.7 to 401.0 mV over the mismatch run (-0.8 % to
++0.2 %). At 20 MHz the output pole (92 MHz) takes the fundamental 2.2 %
 lower at every code (390.8 mV at tt). With 9.5 and 10.5 uA into the pin
 at the corners where each asks most of the trim, the search held codes 50
-and 8 and 392.1 and 387.2 mV at 20 MHz; over the crossed corners the
+(after power-up, startup bench) and 8 and 392.1 and 387.2 mV at 20 MHz; over the crossed corners the
 held code's drop lies within -0.40 to +0.27 % of 201.3 mV
 (doc/design_notes.rst, Trim span against the need).
 
@@ -339,9 +421,9 @@ benches at the same corner (benches/model), run by the model bench:
      - offset: the comparator through its real source impedances
 
 At tt the model bench held code 26, as the transistors do in sine20, and
-gave a 20 MHz fundamental of 390.80 mV against 390.78 mV from the
-transistor tone at that code, with an SFDR of 70.78 dBc against
-70.18 dBc (model_agreement, 0.60 dB; the CI run of commit e3c7a68). Each
+gave a 20 MHz fundamental of 390.80 mV against 390.77 mV from the
+transistor tone at that code, with an SFDR of 69.27 dBc against
+70.21 dBc (model_agreement, 0.94 dB; the CI run of commit 740ade5). Each
 spur is held on its own:
 
 .. list-table::
@@ -352,20 +434,22 @@ spur is held on its own:
      - Transistors
      - Difference (row, at most 3 dB)
    * - H2
-     - -74.89 dBc
-     - -74.62 dBc
-     - 0.27 dB (model_h2)
+     - -73.98 dBc
+     - -74.52 dBc
+     - 0.54 dB (model_h2)
    * - H3
-     - -70.78 dBc
-     - -70.18 dBc
-     - 0.60 dB (model_h3)
+     - -71.79 dBc
+     - -70.21 dBc
+     - 1.58 dB (model_h3)
    * - H5
-     - -70.83 dBc
-     - -71.34 dBc
-     - 0.51 dB (model_h5)
+     - -69.27 dBc
+     - -70.97 dBc
+     - 1.70 dB (model_h5)
 
 The transistor tone runs gear at reltol 1e-4, within 0.07, 0.17 and
-0.09 dB of 1e-5 at H2, H3 and H5. H7 is 3.5 dB apart (-77.9 against
+0.09 dB of 1e-5 at H2, H3 and H5 (measured on the circuit of commit
+e3c7a68, before the drive's 0.18 um pfets and its sequence correction,
+which moved the model's H3 and H5 further from the transistors'). H7 is 3.5 dB apart (-77.9 against
 -74.4 dBc in a run outside CI) and no row holds it. A model of the static
 currents alone read 9 dB high in SFDR; the switch gates' feedthrough
 charge, its slope against the output's level once the tail current flows
@@ -414,7 +498,7 @@ Area
 
 The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml).
 The routed calibration logic is 1717 um² of cells in a 70.0 by 70.0 um
-block (flow bench, the CI run of commit e3c7a68). The drive, bias, loads
+block (flow bench, the CI run of commit 740ade5). The drive, bias, loads
 and comparator are not drawn. The sum of their device footprints,
 (W + 1 um) by (L + 1 um) a device, and of their kit cells is 12 400 um²,
 and scaled by the array's own ratio of drawn area to footprint (5.3) it
@@ -439,13 +523,13 @@ Supply current
      - ff_hot
      - Unit
    * - Every transistor of the IP but the logic's flops, 20 MHz tone, vdda and vccd
-     - sine20, the CI run of commit e3c7a68
-     - 0.667
-     - 0.606
-     - 0.743
+     - sine20, the CI run of commit 740ade5
+     - 0.702
+     - 0.638
+     - 0.781
      - mA
    * - Routed calibration logic at 320 MHz, tt Liberty, activity of one calibration
-     - flow bench, the CI run of commit e3c7a68
+     - flow bench, the CI run of commit 740ade5
      - 0.28
      -
      -
@@ -457,5 +541,5 @@ flow's power report for the routed logic gives 503 uW at 1.8 V, 47 % of
 it in the clock tree, with the switching activity of one calibration from
 a gate-level run of the routed netlist. After done the prescaler stops but
 the clock still reaches every clk flop, so the logic's share during the
-tone is at most that figure, and the IP draws at most about 0.95 mA at tt
-at 20 MHz.
+tone is at most that figure, and the IP draws at most about 0.98 mA at tt
+at 20 MHz. The currents while disabled are in Power states and start-up.

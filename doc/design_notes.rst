@@ -364,6 +364,27 @@ Minimum-length pfets of the drive in standby
    to 73.7 % before, and the drive draws 204 uA at 320 MHz at tt against
    183 uA (drive bench at each corner, commit e16950d).
 
+SFDR after the standby changes
+   The CI run of commit 740ade5 gave a 20 MHz SFDR of 63.34 dBc at
+   ss_cold, with H4 at -63.3 and H2 at -65.2 dBc, against 70.89 dBc in that
+   of commit e3c7a68, and 54.81 dBc at worst over the mismatch samples
+   (H3, sample 8) against 61.63. sine20 at ss_cold outside CI split the
+   change: with the drive's 0.18 um pfets and its correction gate but the
+   clk pin wired straight to the drive and the logic, 68.61 dBc (H5 leads,
+   H4 at -81.0 dBc); with the clock gate at the pin and the drive's old
+   0.15 um pfets, 65.72 dBc (H5 -65.7, H2 -68.4, H4 -76.5 dBc). Each change
+   costs a few dB on its own, and together they raise H4 and H2, the
+   even-order terms that a difference between the p and n halves of the
+   taps gives. The gate's output edge at ss_cold is slow next to the bench
+   source that fed the drive before, and the drive's longer pfets widen
+   the p and n overlap (50.9 ps at 320 MHz at ss_cold in the CI run's drive
+   bench, against 43.8 ps before in a run outside CI). The rows keep 23 and 15 dB of margin, so the design was kept as
+   run in CI. A gate that stops only the logic's clock, with the drive's
+   own run gate on the clk pin as before, would remove the gate from the
+   drive's path and its CPU (Whole-circuit CPU against the limit), at the
+   cost of the drive's gate switching while disabled (2 to 5 uA at
+   320 MHz); it was not tried.
+
 Comparator
 ----------
 
@@ -1117,3 +1138,15 @@ Whole-circuit CPU against the limit
    0.4 ps at tt, against 0.03 and 0.2 ps between its 20 ps and 10 ps runs;
    a 5 ns limit in its 16 MHz run saved 14 s a run and moved the duty
    error from 0.47 to 1.05 ps and the lowest crossing by 0.7 %.
+
+   The CI run of commit 740ade5, with the power states built, took 283
+   core-minutes and 2811 s. Calibrations at tt stopped at 1.25 us (sine20
+   deck, outside CI, one run each, all three at once on the same machine)
+   took 396 s of analysis on the circuit of commit 9133b3f, 456 s with the
+   drive's 0.18 um pfets, its correction gate and the comparator's longer
+   pfets, and 567 s with the clock gate at the clk pin too. With that gate
+   every clock edge reaches the drive's own gate and the logic's input
+   buffer one cell later, and the gate's latch switches as well, so each
+   edge costs more time points and iterations. The startup bench replaced
+   cal_iref_low (465 s in the run of e3c7a68; 807 s for startup) and the
+   recovery and standby benches take 88 and 40 s.

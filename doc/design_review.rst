@@ -72,7 +72,7 @@ states plainly that nothing covers it yet.
      - sat flags a held code at a rail with the last decision asking for
        more. iref window stated as 10 uA +- 5 %.
      - tests/logic bench with the comparator stuck high and stuck low;
-       cal_iref_low and cal_iref_high (see R1).
+       startup and cal_iref_high (see R1).
    * - DR6
      - vccd and vdda were independent, but vccd-domain signals drive vdda
        devices.
@@ -117,8 +117,9 @@ states plainly that nothing covers it yet.
      - The mid-code current was centred on the simulated need over
        corners with iref at both ends of its window: -10.8 % to +9.3 %
        against a span of -21.5 % to +20.6 %.
-     - cal_iref_low (9.5 uA at ff_hot) and cal_iref_high (10.5 uA at
-       ss_cold) with rows on the held code and the tone; trim_span.
+     - startup (9.5 uA at ff_hot, calibrated after power-up) and
+       cal_iref_high (10.5 uA at ss_cold) with rows on the held code and
+       the tone; trim_span.
    * - R2
      - The model held tap currents, edge times, loads and a pole, but not
        gate feedthrough or output-impedance distortion, so it would report
@@ -293,7 +294,7 @@ that later work mends say plainly that nothing covers them yet.
        would cover it but put the trim step over 1 % in 4 of 8 mismatch
        samples (doc/design_notes.rst, Trim span against the need).
      - need at the 11 crossings (need_iref_low, need_iref_high, with the
-       held code's amplitude error printed), cal_iref_low and
+       held code's amplitude error printed), startup and
        cal_iref_high, trim and trim_step_mismatch; iref_ua in every bench
        that takes iref.
    * - V3
@@ -301,19 +302,32 @@ that later work mends say plainly that nothing covers them yet.
        done and run come up unknown, and the counter can start in one of
        its 240 states outside the Johnson sequence and never leave it.
      - serious
-     - Planned: en low while the supplies come up, as a datasheet
-       condition, and a counter that returns to the sequence within one
-       cycle from any state.
-     - Nothing yet; listed in signoff/pending as startup.
+     - en low while the supplies come up, as a datasheet condition. D0 of
+       the counter is MAJ(Q_N7, Q0, Q_N3), equal to Q_N7 in every Johnson
+       state, which brings every other state into the sequence within 13
+       clocks.
+     - The logic bench's reset test, with a run from power-up with en
+       high (12 of 13 outputs unknown before the falling en, none after;
+       row logic_reset) and a run through a model of the clock gate;
+       drive_recovery (three drives started outside the sequence with run
+       high, row drive_recovery at ss_cold); tests/johnson_correction.tcl
+       over all 256 states.
    * - V4
      - The master gate line carries about 25 pF on the master diode's 50
        to 60 uS, so ix needs several microseconds after iref and the
        supplies come up, and no bench or datasheet figure gives the delay
        to en. An early en keeps early bits and holds a high code.
      - serious
-     - Planned: a wake-up time from a start-up bench at ss_cold, and
-       power-down by removing iref with its standby current.
-     - Nothing yet; listed in signoff/pending as startup.
+     - A wake-up time of 5 us from the startup bench. The bench runs at
+       ff_hot with iref 9.5 uA, where the line settles slowest (4.2 us;
+       3.4 us at ss_cold), not at ss_cold as planned. Power-down by
+       removing iref with en low, with its standby current; the
+       pfets that sat off with the full supply across them in the drive
+       and the comparator are 0.18 um long, since at 0.15 um they leaked
+       2.5 uA at ff_hot.
+     - startup (rows wake_up, startup_code, iref_low_code and
+       iref_low_function, after power-up with the clock stopped); standby
+       (row standby_current at ff_hot).
    * - V5
      - No whole-circuit spectrum was shown converged, and model_agreement
        compared SFDRs set by different harmonics: the model's by H5
@@ -380,18 +394,23 @@ that later work mends say plainly that nothing covers them yet.
        4.9 uA and the logic's clock tree about 0.13 mA at 320 MHz, and
        the logic's leakage is invisible to ngspice.
      - serious
-     - Planned: a kit clock gate at the clk input enabled by en, and the
-       logic's leakage from the flow's Liberty beside the analog standby
-       figure.
-     - Nothing yet; listed in signoff/pending as clock_gate_input.
+     - A kit clock gate (dlclkp_1) at the clk input, enabled by en, feeds
+       the logic and the drive. The logic's leakage comes from the flow's
+       Liberty beside the analog standby figure.
+     - standby (the off current with clk stopped and running); startup
+       (the idle current before en with clk stopped and running); the flow
+       bench's idle leakage at tt_025C_1v80 and ff_100C_1v95; datasheet,
+       Power states and start-up.
    * - P4
      - The CPU budget left out the start-up and bandpass benches, about
        30 core-minutes more.
      - serious
      - The block benches and the whole-circuit decks gave up CPU in this
-       change (V1); the start-up bench runs at one corner with the clock
-       stopped until en.
-     - .ci/run's CPU printout.
+       change (V1); the startup bench runs at one corner with the clock
+       stopped until en, and takes the place of cal_iref_low at the same
+       corner and iref.
+     - .ci/run's CPU printout; ci_cpu in signoff/pending while make test
+       takes more than 200 core-minutes.
    * - P5
      - The fifth mode's SFDR as first defined left out its largest spur
        (H11 near -12 dBc), and its mismatch spurs are about 14 dB worse
@@ -404,5 +423,6 @@ that later work mends say plainly that nothing covers them yet.
      - iref removed while en is high keeps done high as ix decays, and
        iref returning during a search holds a wrong code without sat.
      - minor
-     - Planned: the datasheet requires en low before iref is removed.
-     - Nothing yet; listed in signoff/pending as startup.
+     - The datasheet requires en low before iref is removed.
+     - Datasheet, Power states and start-up. No bench removes iref while
+       en is high.

@@ -31,16 +31,15 @@ until the full-scale drop across a load equals a supply-referred reference.
                          +--+---------------+  +--------------------------+
                             | run, strobe,  |         ^ gates p[7:0], n[7:0]
                             | sample, done  |         |
-   clk --> drive: clock gate, 8 x dfrbp Johnson counter, retimed gate drivers
+   clk --> clock gate, enabled by en, to the logic and the drive
+           drive: run gate, self-correcting 8 x dfrbp Johnson counter, retimed gate drivers
 ```
 
 ## Results
 
-All figures below come from the CI run of commit e3c7a68 on a clean clone
+All figures below come from the CI run of commit 740ade5 on a clean clone
 (`.ci/run` with an empty HOME and shared/ beside it, 2026-12-21), which
-exited 0. The CI run of commit e09533a, which changes only documents and
-signoff/pending, exited 0 with every figure of every sign-off table equal
-and the same verdicts. fumsine.toml ended SIGNOFF PASS, with every row met and its three
+exited 0. fumsine.toml ended SIGNOFF PASS, with every row met and its three
 planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
 fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows, listed in
 signoff/pending as out of reach with their best figures.
@@ -66,36 +65,43 @@ a transistor tone of the same blocks. The logic rows come from RTL
 |---|---|---|---|---|
 | Calibrated 20 MHz tone, typical (function_typ) | 360 to 440 mV | 390.8 mV | tt | schematic, extracted array |
 | Calibrated 20 MHz tone, every corner (function) | 360 to 440 mV | 388.6 mV | ss_cold | schematic, extracted array |
-| SFDR through H13 at 20 MHz | at least 40 dBc | 69.57 dBc (numerical error 0.12 dB) | ff_hot | schematic, extracted array |
-| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 61.63 dBc | tt sample 2 | schematic, extracted array |
-| SFDR through H13 at 5 MHz, typical (sine5, calibrated at 80 MHz) | at least 48 dBc | 75.31 dBc | tt | schematic, extracted array |
+| SFDR through H13 at 20 MHz | at least 40 dBc | 63.34 dBc (H4) | ss_cold | schematic, extracted array |
+| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 54.81 dBc (H3) | tt sample 8 | schematic, extracted array |
+| SFDR through H13 at 5 MHz, typical (sine5, calibrated at 80 MHz) | at least 48 dBc | 75.10 dBc | tt | schematic, extracted array |
 | Fundamental at 5 MHz after calibration | 384 to 416 mV | 397.9 mV | ff_hot | schematic, extracted array |
-| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 404.0 mV | tt sample 6 | schematic, extracted array |
+| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 396.7 mV | tt sample 5 | schematic, extracted array |
 | Enable to done at the 20 MHz setting | at most 2 us | 1.206 us | ss_cold | schematic, extracted array |
-| Flatness from 1 to 20 MHz | at most 1 dB | 0.247 dB | ss_cold | schematic, extracted array |
-| Supply current at 1.8 V, 20 MHz (without the logic's flops, see below) | at most 3 mA | 0.667 mA | tt | schematic, extracted array |
-| Model SFDR against the transistors (model_agreement) | at most 3 dB | 0.60 dB (model 70.78 dBc, transistors 70.18 dBc, both at code 26) | tt | model from block benches on the schematic with the extracted array; transistor tone on the same |
+| Flatness from 1 to 20 MHz | at most 1 dB | 0.246 dB | ss_cold | schematic, extracted array |
+| Supply current at 1.8 V, 20 MHz (without the logic's flops, see below) | at most 3 mA | 0.702 mA | tt | schematic, extracted array |
+| Model SFDR against the transistors (model_agreement) | at most 3 dB | 0.94 dB (model 69.27 dBc, transistors 70.21 dBc, both at code 26) | tt | model from block benches on the schematic with the extracted array; transistor tone on the same |
 | Trim span each side of mid-code | at least 20 % | 22.72 % | ss_cold | schematic, extracted array |
 | Largest trim step | at most 1 % | 0.970 % | tt | schematic, extracted array |
-| Comparator offset, sigma of 30 samples | at most 2 mV | 1.24 mV | tt | schematic |
+| Comparator offset, sigma of 30 samples | at most 2 mV | 1.23 mV | tt | schematic |
 | Coefficient generator overshoot | at most 5 % | 0.0066 % | ff_hot | schematic, extracted array |
 | Logic bench around the model (logic_bench) | no failure | 0 failures | tt values | RTL in Verilator, model with model/params_tt.txt |
 | Unknown outputs after reset (logic_reset) | none | 0 | | RTL in Icarus |
 | Setup slack, slow and fast Liberty, 5 % derate (logic_setup_slack) | at least 0 ns | 0.028 ns | slow | routed logic, stock flow |
 | Hold slack, slow and fast Liberty, 5 % derate (logic_hold_slack) | at least 0 ns | 0.119 ns | fast | routed logic, stock flow |
 | Routing and DRC violations (logic_route) | none | 0 | | routed logic, stock flow |
-| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.78 dBc (numerical error 0.03 dB) | ff_hot | schematic, extracted array |
+| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.79 dBc | ff_hot | schematic, extracted array |
 | Calibrated amplitude within 1.5 % (stretch) | 394 to 406 mV | 397.9 mV | ff_hot | schematic, extracted array |
-| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 404.0 mV | tt sample 6 | schematic, extracted array |
+| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 396.7 mV | tt sample 5 | schematic, extracted array |
 
-The numerical error of the SFDR figures is the difference between CI's
-run at reltol 1e-4 and a copy of the same deck at 1e-5, one pair at each
-corner on the circuit of commit 206c08c, whose sine20 figures equal this
-CI run's to every printed digit: at 20 MHz 0.03 dB at tt (70.24 against
-70.27 dBc), 0.43 dB at ss_cold (70.89 against 71.33) and 0.12 dB at ff_hot
-(69.57 against 69.45); at 5 MHz 0.02, 0.61 and 0.03 dB
-(doc/design_notes.rst, Numerical error of the SFDR figures). The 1 ns step
-limit of sine20 moved its 20 MHz SFDR at tt by 0.06 dB against 200 ps.
+The numerical error of the SFDR figures was measured on the circuit of
+commit 206c08c, before the drive's longer pfets, its sequence correction
+and the input clock gate, as the difference between CI's run at reltol
+1e-4 and a copy of the same deck at 1e-5: at 20 MHz 0.03 dB at tt, 0.43 dB
+at ss_cold and 0.12 dB at ff_hot, and at 5 MHz 0.02, 0.61 and 0.03 dB
+(doc/design_notes.rst, Numerical error of the SFDR figures). It was not
+measured again on this circuit. The 1 ns step limit of sine20 moved its
+20 MHz SFDR at tt by 0.06 dB against 200 ps.
+
+The 20 MHz SFDR fell from 70.89 to 63.34 dBc at ss_cold, where H4 and H2
+now lead at -63.3 and -65.2 dBc, and from 61.63 to 54.81 dBc over the
+mismatch samples, against the CI run of commit e3c7a68, after the drive's
+pfets went to 0.18 um and its counter gained the correction gate, and the
+clk pin its clock gate (doc/design_notes.rst, SFDR after the standby
+changes). Both stay well above the 40 dBc limit.
 
 The supply current covers every transistor of the IP except the
 calibration logic's flops: the logic is co-simulated from its RTL under
@@ -103,27 +109,45 @@ d_cosim and draws nothing in the run; its kit input and output buffers do.
 The flow bench of the same CI run estimates the routed logic at 503 uW at
 tt and 320 MHz (0.28 mA at 1.8 V, 47 % of it the clock tree), from the
 switching activity of one calibration in a gate-level run of the routed
-netlist, so the IP draws at most about 0.95 mA at tt at 20 MHz.
+netlist, so the IP draws at most about 0.98 mA at tt at 20 MHz.
 
 The project's own rows in signoff/fumsine.toml hold the blocks to their
 budgets, and all were met in the same run. The model's H2, H3 and H5 at
-20 MHz lay within 0.27, 0.60 and 0.51 dB of the transistor tone's
+20 MHz lay within 0.54, 1.58 and 1.70 dB of the transistor tone's
 (model_h2, model_h3, model_h5, at most 3 dB; the transistor tone runs
-gear at reltol 1e-4, within 0.17 dB of 1e-5 at each of them), and its own
-SFDR was 70.78 dBc (model_sfdr, at least 60). sine5, calibrating at its
-own 80 MHz clock, held code 26 and 399.4 mV (sine5_amplitude). Calibration
-with 9.5 uA into the iref pin at ff_hot held code 50 and 392.1 mV, and with
-10.5 uA at ss_cold code 8 and 387.2 mV. The trim step stayed at or under
+gear at reltol 1e-4), and its own SFDR was 69.27 dBc (model_sfdr, at
+least 60). sine5, calibrating at its own 80 MHz clock, held code 26 and
+399.4 mV (sine5_amplitude). Calibration with 10.5 uA into the iref pin at
+ss_cold held code 8 and 387.2 mV. The trim step stayed at or under
 0.984 % over 8 mismatch samples. With outn loaded as in the whole circuit,
 the coefficient generator settled to 0.1 LSB within 200 ns of enable
 (158 to 200 ns) and 105 ns of a 32 LSB trim step, and the drop at each
-opening of the sampling switches during a search lay within 0.036 LSB of
+opening of the sampling switches during a search lay within 0.038 LSB of
 its code's settled drop (cg_settle_strobe, at most 0.1 LSB). The drive
-kept a duty error of 4.06 ps or less over mismatch and its tap edges
-within 2.5 ps of the grid, and drew at most 219 uA from vccd; the
+kept a duty error of 3.98 ps or less over mismatch and its tap edges
+within 2.1 ps of the grid, and drew at most 239 uA from vccd; the
 comparator's offset without mismatch stayed within 0.13 mV and it decided
-within 1.85 ns. Every bench that takes iref prints the pin current:
-9.9999 to 10.0004 uA, 9.5005 uA and 10.5000 uA.
+within 1.94 ns. Every bench that takes iref prints the pin current:
+9.9999 to 10.0004 uA, 9.5005 uA and 10.4998 uA.
+
+Power states (doc/datasheet.rst, Power states and start-up), same run:
+the startup bench ramps vdda, vccd and iref from zero over 1 us with the
+clock stopped at ff_hot and 9.5 uA, where the master gate line settles
+slowest, and its full-scale current came within 0.1 LSB of its settled
+value 4.21 us after they were valid (wake_up, at most 10 us). With en at
+the datasheet's wake-up time of 5 us the search held code 50, the code of
+a calibration from a settled bias (startup_code, 49 to 51), and a
+392.1 mV tone (iref_low_code and iref_low_function now read this run).
+With iref removed, en low and the clock stopped the IP drew 0.140 uA at
+ff_hot (standby_current, at most 1 uA), 3.10 uA with the clock running at
+320 MHz, where only the clock gate at the pin switches; the routed
+logic's leakage adds an estimated 1.13 uA at ff_100C_1v95 (flow bench).
+Idle, with iref and en low, it drew 194.7 uA, and 197.7 uA with the clock
+running. A drive started outside the Johnson sequence with run high
+returned to it within 13 clocks (drive_recovery at ss_cold, at most 16),
+and the logic's reset test started with en high from power-up, 12 of 13
+outputs unknown, and none unknown after the first falling en
+(logic_reset).
 
 The drawn array (fumsine_array.toml, extracted layout, same CI run): DRC
 clean in the kit's KLayout deck and in Magic, LVS matched, the planted
@@ -164,28 +188,28 @@ against the need).
 
 ### CPU
 
-`make test` took 2050 s of wall time and 11 961 s of CPU (199
-core-minutes) in the CI run of commit e3c7a68, and 2104 s and 12 458 s
-(207 core-minutes) in that of commit e09533a, the same decks, each on an
-8-core machine with the sign-off runs in parallel and nothing else
-running, against a limit of 200 core-minutes and an aim of 30 minutes.
-The CPU limit is therefore not met reliably, and signoff/pending lists
-ci_cpu with both figures. In the run of e3c7a68 the ngspice runs took
-187.5 core-minutes: sine20 5705 s in 11 runs, the drive 1693 s in 11, the
-model's block benches and transistor tone 692 s in 14, the trim 672 s in
-25, the comparator 548 s in 33, sine5 545 s in 1, the iref benches 931 s
-in 2, array_tone 176 s in 3, cg_step 145 s in 3 and need 144 s in 11. The
-rest is the stock flow of the logic, the Verilator builds, the extraction
-and the planted faults.
+`make test` took 2811 s of wall time and 17 025 s of CPU (283
+core-minutes) in the CI run of commit 740ade5, on an 8-core machine with
+the sign-off runs in parallel and nothing else running, against a limit of
+200 core-minutes and an aim of 30 minutes. The limit is not met, and
+signoff/pending lists ci_cpu. The ngspice runs took 270.4 core-minutes:
+sine20 8686 s in 11 runs, the drive 2258 s in 11, the model's block
+benches and transistor tone 832 s in 14, startup 807 s in 1, sine5 797 s
+in 1, cal_iref_high 759 s in 1, the trim 750 s in 25, the comparator
+627 s in 33, array_tone 247 s in 3, cg_step 185 s in 3, need 151 s in 11,
+drive_recovery 88 s in 1 and standby 40 s in 1. The rest is the stock
+flow of the logic, the Verilator builds, the extraction and the planted
+faults.
 
-The CI run of commit 61ae038 took 374 core-minutes, 3369 s of wall time.
-The saving comes from one calibration for the 20, 5 and 1 MHz rows (sine20,
-sine5 and flatness had taken 16 694 s in 25 runs), clocks that stop after
-their own pulses, a 1 ns step limit in the whole-circuit decks, mismatch
-samples that stop once their rows' figures are printed (sine20 after the
-5 MHz tone, the comparator after its offset search) and a trim bench that
-sets its codes without resets (doc/design_notes.rst, One calibration for
-the 20, 5 and 1 MHz rows, and the notes after it).
+The CI runs of commits e3c7a68 and e09533a, the same decks, had taken 199
+and 207 core-minutes. The whole-circuit runs grew by about half: a
+calibration at tt alone (sine20 stopped at 1.25 us, outside CI, one run
+each) took 396 s of analysis on the circuit of commit 9133b3f, 456 s with
+the drive's longer pfets, its correction gate and the comparator's longer
+pfets, and 567 s with the clock gate at the clk pin as well. The startup
+bench replaced cal_iref_low, which had taken 465 s, so the new benches
+themselves add about 470 s (doc/design_notes.rst, Whole-circuit CPU
+against the limit).
 
 ## Running
 
