@@ -1140,7 +1140,8 @@ Whole-circuit CPU against the limit
    error from 0.47 to 1.05 ps and the lowest crossing by 0.7 %.
 
    The CI run of commit 740ade5, with the power states built, took 283
-   core-minutes and 2811 s. Calibrations at tt stopped at 1.25 us (sine20
+   core-minutes and 2811 s, and that of commit 740cac4, the same decks,
+   256 core-minutes and 2543 s. Calibrations at tt stopped at 1.25 us (sine20
    deck, outside CI, one run each, all three at once on the same machine)
    took 396 s of analysis on the circuit of commit 9133b3f, 456 s with the
    drive's 0.18 um pfets, its correction gate and the comparator's longer

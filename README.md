@@ -39,7 +39,9 @@ until the full-scale drop across a load equals a supply-referred reference.
 
 All figures below come from the CI run of commit 740ade5 on a clean clone
 (`.ci/run` with an empty HOME and shared/ beside it, 2026-12-21), which
-exited 0. fumsine.toml ended SIGNOFF PASS, with every row met and its three
+exited 0. The CI run of commit 740cac4, which changes only documents and
+signoff/pending, exited 0 with the same verdicts and the same figures in
+every sign-off table. fumsine.toml ended SIGNOFF PASS, with every row met and its three
 planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
 fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows, listed in
 signoff/pending as out of reach with their best figures.
@@ -191,7 +193,9 @@ against the need).
 `make test` took 2811 s of wall time and 17 025 s of CPU (283
 core-minutes) in the CI run of commit 740ade5, on an 8-core machine with
 the sign-off runs in parallel and nothing else running, against a limit of
-200 core-minutes and an aim of 30 minutes. The limit is not met, and
+200 core-minutes and an aim of 30 minutes. The CI run of commit 740cac4,
+the same decks, took 2543 s and 15 388 s (256 core-minutes; sine20 7983 s,
+the drive 1957 s, startup 698 s). The limit is not met, and
 signoff/pending lists ci_cpu. The ngspice runs took 270.4 core-minutes:
 sine20 8686 s in 11 runs, the drive 2258 s in 11, the model's block
 benches and transistor tone 832 s in 14, startup 807 s in 1, sine5 797 s
