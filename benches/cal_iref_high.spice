@@ -4,6 +4,7 @@ Whole circuit at 20 MHz with iref 10.5 uA at ss_cold, where the load is highest
 .include $ROOT/spice/fumsine_top.spice
 .include $ROOT/benches/common/whole_circuit.spice
 .param iref_value=10.5u
+.param mode_value=0
 
 vclk clksrc 0 pulse(0 {vccd} 0 100p 100p 1.4625n 3.125n)
 

@@ -20,7 +20,7 @@ vrun runin 0 {vccd}
 .subckt recovery_drive clock runin vccd vbench s0=0 s1=0 s2=0 s3=0 s4=0 s5=0 s6=0 s7=0
 rclk clock clk 50
 xrun runin 0 0 vbench vbench run sky130_fd_sc_hd__buf_2
-xdrive clk run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd 0 fumsine_drive
+xdrive clk run 0 p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd 0 fumsine_drive
 .include $ROOT/benches/common/drive_load.spice
 
 * start state

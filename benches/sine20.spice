@@ -4,6 +4,7 @@ Whole circuit calibrated at 20 MHz, then run at 20, 5 and 1 MHz
 .include $ROOT/spice/fumsine_top.spice
 .include $ROOT/benches/common/whole_circuit.spice
 .param iref_value=10u
+.param mode_value=0
 
 * 320 MHz for 442 clocks, three tone periods after done, then 80 MHz for
 * 20 clocks and 16 MHz for 17. Each source stops after its own clocks, so

@@ -4,6 +4,7 @@ Whole circuit at 5 MHz: calibration from en, then the tone
 .include $ROOT/spice/fumsine_top.spice
 .include $ROOT/benches/common/whole_circuit.spice
 .param iref_value=10u
+.param mode_value=0
 
 vclk clksrc 0 pulse(0 {vccd} 0 100p 100p 6.15n 12.5n)
 

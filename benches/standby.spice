@@ -21,6 +21,7 @@ rvref vrefsrc vref 1k
 vclk clksrc 0 pulse(0 {vccd} 200n 100p 100p 1.4625n 3.125n)
 rclk clksrc clk 50
 ven en 0 0
+vmode mode 0 0
 
 * The comparator's output latch holds its last decision with both inputs
 * low, and its balance point is an operating point too, with crowbar

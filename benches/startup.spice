@@ -35,6 +35,10 @@ rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 {en_at} 0 {en_at + 100p} {vccd})
 ren ensrc en 50
 
+* fundamental mode, held low through the ramp
+vmode modesrc 0 0
+rmode modesrc mode 50
+
 .control
 set num_threads=1
 

@@ -16,7 +16,7 @@ set_timing_derate -late 1.05
 
 # drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {en cmp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {en cmp mode}]
 set_load 0.01 [all_outputs]
 
 # enable
@@ -24,6 +24,11 @@ set_load 0.01 [all_outputs]
 # only a one-period bound is kept on it and no hold check
 set_max_delay -ignore_clock_latency $period -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+
+# mode
+# mode must be steady from before en rises until the first clk edge after
+# it, which takes it into the register that holds it, so it has no timed path
+set_false_path -from [get_ports mode]
 
 # comparator
 # cmp settles about 1.9 ns after strobe, which leaves this block up to 1.8 ns
@@ -53,7 +58,7 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # trim, half, done and sat change only at step edges and feed the bias
 # mirror, the half-LSB leg and status, none of them clocked by clk, so they
-# are given two clk periods. run comes from the clk domain and stays
-# single-cycle for the counter's clock gate.
+# are given two clk periods. run and fifth come from the clk domain and
+# stay single-cycle for the counter's clock gate and the drive's scrambler.
 set_multicycle_path -setup -end 2 -from [get_clocks step_clk] -to [get_ports {trim[*] half done sat}]
 set_multicycle_path -hold -end 1 -from [get_clocks step_clk] -to [get_ports {trim[*] half done sat}]

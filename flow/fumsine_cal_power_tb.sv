@@ -5,17 +5,20 @@ module fumsine_cal_power_tb;
     logic clk = 1'b0;
     logic en = 1'b0;
     logic cmp = 1'b0;
+    logic mode = 1'b0;
     logic [5:0] trim;
-    logic half, bias_on, run, sample, strobe, done, sat;
+    logic half, bias_on, run, fifth, sample, strobe, done, sat;
 
     fumsine_cal dut (
         .clk(clk),
         .en(en),
         .cmp(cmp),
+        .mode(mode),
         .trim(trim),
         .half(half),
         .bias_on(bias_on),
         .run(run),
+        .fifth(fifth),
         .sample(sample),
         .strobe(strobe),
         .done(done),

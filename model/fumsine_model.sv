@@ -66,7 +66,8 @@ module fumsine_model #(
 
     // calibration logic
     logic cmp = 1'b0;
-    logic half, bias_on, run, sample, strobe;
+    logic mode = 1'b0;
+    logic half, bias_on, run, fifth, sample, strobe;
 
     fumsine_cal #(
         .SETTLE_STEPS(SETTLE_STEPS),
@@ -75,10 +76,12 @@ module fumsine_model #(
         .clk(clk),
         .en(en),
         .cmp(cmp),
+        .mode(mode),
         .trim(trim),
         .half(half),
         .bias_on(bias_on),
         .run(run),
+        .fifth(fifth),
         .sample(sample),
         .strobe(strobe),
         .done(done),

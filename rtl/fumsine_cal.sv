@@ -5,10 +5,12 @@ module fumsine_cal #(
     input  logic       clk,
     input  logic       en,
     input  logic       cmp,
+    input  logic       mode,
     output logic [5:0] trim,
     output logic       half,
     output logic       bias_on,
     output logic       run,
+    output logic       fifth,
     output logic       sample,
     output logic       strobe,
     output logic       done,
@@ -39,6 +41,7 @@ module fumsine_cal #(
     logic [COUNT_BITS-1:0] step_count;
     logic [5:0] test_bit;
     logic [5:0] decided;
+    logic       mode_held;
 
     // reset release
     always_ff @(posedge clk or negedge en)
@@ -47,6 +50,12 @@ module fumsine_cal #(
 
     assign reset_n = enable_sync[1];
     assign bias_on = enable_sync[1];
+
+    // mode, taken at the first clock after en rises and held until en falls;
+    // the clock gate at the clk pin passes no edge while en is low
+    always_ff @(posedge clk or negedge en)
+        if (!en) mode_held <= 1'b0;
+        else if (!enable_sync[0]) mode_held <= mode;
 
     // prescaler and step clock
     // the count resets to 8 so that the first step after release is a whole
@@ -73,12 +82,16 @@ module fumsine_cal #(
             done_seen <= 1'b0;
             measure_seen <= (SETTLE_STEPS == 0 && STEPS_PER_BIT == 1);
             run <= 1'b0;
+            fifth <= 1'b0;
         end else begin
             if (prescale == 4'd9) begin
                 done_seen <= done;
                 measure_seen <= measure;
             end
             run <= done_seen;
+            // the drive routes the fundamental mode through the search and
+            // the held mode from the edge at which run rises
+            fifth <= done_seen && mode_held;
         end
 
     // sampling and strobe

@@ -1,4 +1,4 @@
-.subckt fumsine_drive clk run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss
+.subckt fumsine_drive clk run fifth p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss
 
 * clock gate
 * While run is low gclk stays low, so clkp stays low and every tap latch stays open

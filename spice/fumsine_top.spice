@@ -1,4 +1,4 @@
-.subckt fumsine_top vdda vccd vss clk en iref vref outp outn done sat trim5 trim4 trim3 trim2 trim1 trim0
+.subckt fumsine_top vdda vccd vss clk en mode iref vref outp outn done sat trim5 trim4 trim3 trim2 trim1 trim0
 
 * input clock gate
 * With en low nothing of the IP is clocked. The gate opens on the first low
@@ -7,8 +7,8 @@
 * are still held in reset.
 xclkgate clk en vss vss vccd vccd clkg sky130_fd_sc_hd__dlclkp_1 $ two clock pins, about 5 fF
 
-xdrive clkg run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss fumsine_drive
-xcal clkg en cmp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on run sample strobe done sat vccd vss fumsine_cal
+xdrive clkg run fifth p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd vss fumsine_drive
+xcal clkg en cmp mode trim5 trim4 trim3 trim2 trim1 trim0 half bias_on run fifth sample strobe done sat vccd vss fumsine_cal
 xbias vdda vss iref ix vcn vcp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on fumsine_bias
 xarray vdda vss ix vcn vcp outp outn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 fumsine_array
 xloads vdda outp outn vss fumsine_loads
@@ -48,6 +48,7 @@ cw_trim0 trim0 vss 10f
 cw_half half vss 10f
 cw_bias_on bias_on vss 10f
 cw_run run vss 10f
+cw_fifth fifth vss 10f
 cw_sample sample vss 10f
 cw_strobe strobe vss 10f
 cw_cmp cmp vss 10f

@@ -1,7 +1,7 @@
 * The whole circuit and the loads on its pins, for every whole-circuit
 * deck.
 
-xtop vdda vccd 0 clk en iref vref outp outn done sat trim5 trim4 trim3 trim2 trim1 trim0 fumsine_top
+xtop vdda vccd 0 clk en mode iref vref outp outn done sat trim5 trim4 trim3 trim2 trim1 trim0 fumsine_top
 
 * 1 pF a side, logic inputs on the status pins on a rail of their own, so
 * that the supply currents are the IP's alone

@@ -1,5 +1,6 @@
 * Bench sources at fixed supplies, and the whole circuit with its loads,
-* for the whole-circuit decks. A deck sets iref_value and drives clksrc.
+* for the whole-circuit decks. A deck sets iref_value and mode_value and
+* drives clksrc.
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
@@ -20,5 +21,10 @@ rvref vrefsrc vref 1k
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 20n 0 20.1n {vccd})
 ren ensrc en 50
+
+* mode through 50 ohm, steady from time zero: 0 the fundamental, 1 the fifth
+* harmonic
+vmode modesrc 0 {vccd * mode_value}
+rmode modesrc mode 50
 
 .include pins.spice

@@ -18,7 +18,7 @@ vrun runin 0 pwl(0 0 1.35n 0 1.45n {vccd})
 xrun runin 0 0 vbench vbench run sky130_fd_sc_hd__clkbuf_2
 cw_run run 0 10f
 
-xdrive clk run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd 0 fumsine_drive
+xdrive clk run 0 p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd 0 fumsine_drive
 
 * switch gates as in the array, the active fingers following the tap weight
 * (1, 3, 4, 5, 5, 4, 3, 1) with source at the tail and drain at the output

@@ -53,7 +53,7 @@ xot 0 0 0 vccd vccd strobe sky130_fd_sc_hd__clkbuf_2
 vrun runsrc 0 pwl(0 0 {run_at} 0 {run_at + 100p} {vccd})
 xor runsrc 0 0 vccd vccd run sky130_fd_sc_hd__clkbuf_2
 
-xdrive clk run p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd 0 fumsine_drive
+xdrive clk run 0 p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd 0 fumsine_drive
 xbias vdda 0 iref ix vcn vcp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on fumsine_bias
 xarray vdda 0 ix vcn vcp outp outn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 fumsine_array
 xloads vdda outp outn 0 fumsine_loads

@@ -7,12 +7,13 @@ module fumsine_cal_cosim_tb;
     logic clk = 1'b0;
     logic en = 1'b1;
     logic cmp = 1'b0;
-    logic [12:0] out_vec;
+    logic mode = 1'b0;
+    logic [13:0] out_vec;
     logic [5:0] trim;
-    logic half, bias_on, run, sample, strobe, done, sat;
+    logic half, bias_on, run, fifth, sample, strobe, done, sat;
 
     fumsine_cal_cosim wrapped (
-        .in_vec({clk, en, cmp}),
+        .in_vec({clk, en, cmp, mode}),
         .out_vec(out_vec)
     );
 
@@ -20,10 +21,12 @@ module fumsine_cal_cosim_tb;
         .clk(clk),
         .en(en),
         .cmp(cmp),
+        .mode(mode),
         .trim(trim),
         .half(half),
         .bias_on(bias_on),
         .run(run),
+        .fifth(fifth),
         .sample(sample),
         .strobe(strobe),
         .done(done),
@@ -40,7 +43,7 @@ module fumsine_cal_cosim_tb;
 
     always @(negedge clk)
         if (out_vec !== {trim[5], trim[4], trim[3], trim[2], trim[1], trim[0],
-                         half, bias_on, run, sample, strobe, done, sat}) begin
+                         half, bias_on, run, fifth, sample, strobe, done, sat}) begin
             failures++;
             $display("FAIL %0.3f ns: out_vec %b", $realtime, out_vec);
         end

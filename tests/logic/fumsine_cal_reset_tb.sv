@@ -5,8 +5,9 @@ module fumsine_cal_reset_tb;
     logic clk = 1'b0;
     logic en;
     logic cmp = 1'b0;
+    logic mode = 1'b0;
     logic [5:0] trim;
-    logic half, bias_on, run, sample, strobe, done, sat;
+    logic half, bias_on, run, fifth, sample, strobe, done, sat;
 
     // +clock_gate feeds the logic as the top's dlclkp does, and +power_up
     // holds en high from time zero with that gate
@@ -32,17 +33,19 @@ module fumsine_cal_reset_tb;
         .clk(logic_clk),
         .en(en),
         .cmp(cmp),
+        .mode(mode),
         .trim(trim),
         .half(half),
         .bias_on(bias_on),
         .run(run),
+        .fifth(fifth),
         .sample(sample),
         .strobe(strobe),
         .done(done),
         .sat(sat)
     );
 
-    wire [12:0] outputs = {trim, half, bias_on, run, sample, strobe, done, sat};
+    wire [13:0] outputs = {trim, half, bias_on, run, fifth, sample, strobe, done, sat};
 
     logic running = 1'b1;
 

@@ -18,8 +18,9 @@ module fumsine_cal_tb;
     logic clk = 1'b0;
     logic en = 1'b1;
     logic cmp = 1'b0;
+    logic mode = 1'b0;
     logic [5:0] trim;
-    logic half, bias_on, run, sample, strobe, done, sat;
+    logic half, bias_on, run, fifth, sample, strobe, done, sat;
 
     fumsine_cal #(
         .SETTLE_STEPS(SETTLE_STEPS),
@@ -28,18 +29,20 @@ module fumsine_cal_tb;
         .clk(clk),
         .en(en),
         .cmp(cmp),
+        .mode(mode),
         .trim(trim),
         .half(half),
         .bias_on(bias_on),
         .run(run),
+        .fifth(fifth),
         .sample(sample),
         .strobe(strobe),
         .done(done),
         .sat(sat)
     );
 
-    wire [12:0] outputs = {trim, half, bias_on, run, sample, strobe, done, sat};
-    localparam logic [12:0] RESET_OUTPUTS = {6'b100000, 7'b0};
+    wire [13:0] outputs = {trim, half, bias_on, run, fifth, sample, strobe, done, sat};
+    localparam logic [13:0] RESET_OUTPUTS = {6'b100000, 8'b0};
 
     int failures = 0;
     int reset_unknowns = 0;
@@ -244,7 +247,7 @@ module fumsine_cal_tb;
             fail($sformatf("%s: run %b, %0d clocks after done", label, run, edge_count - done_edge));
 
         begin
-            logic [12:0] held = outputs;
+            logic [13:0] held = outputs;
             repeat (4 * STEP_CLOCKS) @(negedge clk);
             if (outputs !== held) fail($sformatf("%s: held outputs moved", label));
         end
