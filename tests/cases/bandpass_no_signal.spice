@@ -1,0 +1,13 @@
+Bandpass measurement: no signal vector
+* expect-fail bandpass: error: no vector bandpass_signal
+b1 s 0 v = 0.05*sin(5*2*pi*20e6*time)
+r1 s 0 1k
+.control
+set num_threads=1
+op
+tran 48.828125p 200n 0 20p
+let bandpass_base = 20e6
+let bandpass_end = 200n
+source $ROOT/meas/bandpass.ctl
+.endc
+.end
