@@ -39,10 +39,12 @@ Block diagram
              |  +--------+ cal SAR logic       | + open-loop stage whose  |
              +---------->| (clk/16)            | outputs are the tails    |
                          +--+---------------+  +--------------------------+
-                            | run, strobe,  |         ^ gates p[7:0], n[7:0]
+   mode ------------------->| run, fifth,   |         ^ gates p[7:0], n[7:0]
+   (held from en)           | strobe,       |         |
                             | sample, done  |         |
    clk --> clock gate, enabled by en, to the logic and the drive
-           drive: run gate, self-correcting 8 x dfrbp Johnson counter, retimed gate drivers
+           drive: run gate, self-correcting 8 x dfrbp Johnson counter,
+                  phase scrambler (pass gates, fifth routing), retimed gate drivers
 
 Pins
 ----
@@ -76,6 +78,12 @@ Pins
      - vccd
      - Enable, asynchronous; a rising edge starts calibration. Low while
        the supplies come up and before iref is removed
+   * - mode
+     - input
+     - vccd
+     - 0 for the fundamental (1 to 20 MHz), 1 for the fifth harmonic
+       (5 to 100 MHz); taken at the first clock after en rises and held
+       until en falls
    * - iref
      - input
      - vdda

@@ -1,5 +1,5 @@
 Whole-circuit figures: no current probe on the iref pin
-* expect-fail tone: error: no iref pin current
+* expect-fail calibration: error: no iref pin current
 vdda vdda 0 1.8
 ia vdda 0 1m
 vccd vccd 0 1.8

@@ -29,10 +29,12 @@ until the full-scale drop across a load equals a supply-referred reference.
              |  +--------+ cal SAR logic       | + open-loop stage whose  |
              +---------->| (clk/16)            | outputs are the tails    |
                          +--+---------------+  +--------------------------+
-                            | run, strobe,  |         ^ gates p[7:0], n[7:0]
+   mode ------------------->| run, fifth,   |         ^ gates p[7:0], n[7:0]
+   (held from en)           | strobe,       |         |
                             | sample, done  |         |
    clk --> clock gate, enabled by en, to the logic and the drive
-           drive: run gate, self-correcting 8 x dfrbp Johnson counter, retimed gate drivers
+           drive: run gate, self-correcting 8 x dfrbp Johnson counter,
+                  phase scrambler (pass gates, fifth routing), retimed gate drivers
 ```
 
 ## Results
