@@ -63,8 +63,21 @@ while {[gets $handle line] >= 0} {
     }
 }
 close $handle
-if {[llength $levels] != 36} {
-    fail "expected harmonics 0 to 17 in $spectrum"
+# the fifth-harmonic mode's spectrum holds multiples 0 to 21 of fclk/16,
+# with the tone at the 5th
+if {$bench eq "bandpass"} {
+    set count 22
+    set tone 5
+    set axis "multiple of fclk/16"
+    set legend "in-band spur limit (1 to 13 but 5 and 11)"
+} else {
+    set count 18
+    set tone 1
+    set axis "harmonic"
+    set legend "SFDR limit (H2 to H13)"
+}
+if {[llength $levels] != 2 * $count} {
+    fail "expected levels 0 to [expr {$count - 1}] in $spectrum"
 }
 
 set dir [file normalize [file join $folder tmp_plot]]
@@ -80,7 +93,7 @@ close $handle
 set bars [file join $dir harmonics.dat]
 set handle [open $bars w]
 foreach {index value} $levels {
-    if {$index >= 2} {
+    if {$index >= 1 && $index != $tone} {
         puts $handle "$index $value"
     }
 }
@@ -96,12 +109,12 @@ set xlabel 'time (ns)'
 set ylabel 'outp - outn (mV)'
 set grid
 plot '$data' using 1:2 with lines lw 1.5 notitle
-set xlabel 'harmonic'
+set xlabel '$axis'
 set ylabel 'level (dBc)'
-set xrange \[1:18\]
+set xrange \[0:$count\]
 set yrange \[-100:0\]
 set xtics 1
-plot '$bars' using 1:(-100):(0):(\$2 + 100) with vectors nohead lw 4 notitle, -$limit with lines dt 2 title 'SFDR limit (H2 to H13)'
+plot '$bars' using 1:(-100):(0):(\$2 + 100) with vectors nohead lw 4 notitle, -$limit with lines dt 2 title '$legend'
 unset multiplot"
 close $handle
 if {[catch {exec gnuplot $script} message]} {
