@@ -43,7 +43,7 @@ let spur_multiple = bandpass_spur_multiple
 let sfdr_db = bandpass_sfdr_db
 let image11_dbc = bandpass_image11_dbc
 let image21_dbc = bandpass_image21_dbc
-let sat_high = sat_level > 0.5
+let sat_high = sat_level gt 0.5
 print tone_mvpp spur_dbc spur_multiple sfdr_db image11_dbc image21_dbc idd_ma cal_us held_code sat_level sat_high
 
 * waveform and spectrum for the datasheet plot

@@ -70,11 +70,13 @@ if {$bench eq "bandpass"} {
     set tone 5
     set axis "multiple of fclk/16"
     set legend "in-band spur limit (1 to 13 but 5 and 11)"
+    set ticks 2
 } else {
     set count 18
     set tone 1
     set axis "harmonic"
     set legend "SFDR limit (H2 to H13)"
+    set ticks 1
 }
 if {[llength $levels] != 2 * $count} {
     fail "expected levels 0 to [expr {$count - 1}] in $spectrum"
@@ -113,7 +115,7 @@ set xlabel '$axis'
 set ylabel 'level (dBc)'
 set xrange \[0:$count\]
 set yrange \[-100:0\]
-set xtics 1
+set xtics $ticks
 plot '$bars' using 1:(-100):(0):(\$2 + 100) with vectors nohead lw 4 notitle, -$limit with lines dt 2 title '$legend'
 unset multiplot"
 close $handle
