@@ -10,6 +10,7 @@ module fumsine_model #(
     input  real        vss,
     input  logic       clk,
     input  logic       en,
+    input  logic       mode,
     input  real        iref,
     input  real        vref,
     output real        outp,
@@ -66,7 +67,6 @@ module fumsine_model #(
 
     // calibration logic
     logic cmp = 1'b0;
-    logic mode = 1'b0;
     logic half, bias_on, run, fifth, sample, strobe;
 
     fumsine_cal #(
@@ -175,18 +175,20 @@ module fumsine_model #(
         comp_offset = value("comp_offset", 0, 0);
     endtask
 
-    // table lookups, linear between points and held past the ends
+    // table lookups, linear between points
+    // The load goes on along its end segments, because two large taps that
+    // switch at once lift outp above vdda as the fifth mode starts, and a
+    // load held there has no conductance.
     function automatic real load_at(input int side, input real level);
         int upper = 1;
         real share;
-        if (level <= load_v[0]) return load_scale[side] * load_current[side][0];
-        if (level >= load_v[load_points - 1]) return load_scale[side] * load_current[side][load_points - 1];
-        while (load_v[upper] < level) upper++;
+        while (upper < load_points - 1 && load_v[upper] < level) upper++;
         share = (level - load_v[upper - 1]) / (load_v[upper] - load_v[upper - 1]);
         return load_scale[side] * (load_current[side][upper - 1]
                                    + share * (load_current[side][upper] - load_current[side][upper - 1]));
     endfunction
 
+    // the steering table is held past its ends
     function automatic real steer_at(input int tap, input real difference);
         int upper = 1;
         real share;
@@ -271,22 +273,41 @@ module fumsine_model #(
     int state = 0;
     logic counting = 1'b0;
 
-    function automatic logic tap_high(input int phase, input int tap);
-        return (phase <= 8) ? (tap < phase) : (tap >= phase - 8);
+    function automatic logic flop_high(input int phase, input int flop);
+        return (phase <= 8) ? (flop < phase) : (flop >= phase - 8);
+    endfunction
+
+    // phase routing
+    // In the fifth-harmonic mode tap k carries the weight that the phase
+    // sin(5 (k + 1/2) pi/8) asks for, so taps 3 and 4 take Q_N of their flop.
+    localparam int FIFTH_FLOP [TAPS] = '{1, 3, 0, 2, 5, 7, 4, 6};
+    localparam logic [TAPS-1:0] FIFTH_INVERTED = 8'b0001_1000;
+
+    function automatic logic tap_high(input int phase, input logic routed, input int tap);
+        if (!routed) return flop_high(phase, tap);
+        return flop_high(phase, FIFTH_FLOP[tap]) ^ FIFTH_INVERTED[tap];
     endfunction
 
     always @(posedge clk or negedge run)
         if (!run) counting <= 1'b0;
         else counting <= 1'b1;
 
+    // fifth falls with run, in either order within the time step, so the
+    // routing is taken from both
+    logic [TAPS-1:0] steered = '0;
+
     always @(negedge clk or negedge run) begin
         int next;
+        logic high;
         next = (!run) ? 0 : (counting ? (state + 1) % 16 : state);
-        for (int tap = 0; tap < TAPS; tap++)
-            if (tap_high(next, tap) != tap_high(state, tap)) begin
-                move_gate(0, tap, tap_high(next, tap), $realtime);
-                move_gate(1, tap, !tap_high(next, tap), $realtime);
+        for (int tap = 0; tap < TAPS; tap++) begin
+            high = tap_high(next, run && fifth, tap);
+            if (high != steered[tap]) begin
+                move_gate(0, tap, high, $realtime);
+                move_gate(1, tap, !high, $realtime);
+                steered[tap] = high;
             end
+        end
         state = next;
     end
 

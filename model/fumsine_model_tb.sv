@@ -13,6 +13,7 @@ module fumsine_model_tb;
     real vdda, vccd, vss, iref, vref;
     logic clk = 1'b0;
     logic en = 1'b0;
+    logic mode = 1'b0;
     real outp, outn;
     logic done, sat;
     logic [5:0] trim;
@@ -23,6 +24,7 @@ module fumsine_model_tb;
         .vss(vss),
         .clk(clk),
         .en(en),
+        .mode(mode),
         .iref(iref),
         .vref(vref),
         .outp(outp),
@@ -44,12 +46,15 @@ module fumsine_model_tb;
     real done_at;
     real tone_end;
     int hold_code;
+    int mode_value;
 
     initial begin
         if (!$value$plusargs("wave=%s", wave)) wave = "model_wave.txt";
         if (!$value$plusargs("periods=%d", periods)) periods = 3;
         if (!$value$plusargs("iref=%f", iref)) iref = 10e-6;
         if (!$value$plusargs("hold_code=%d", hold_code)) hold_code = -1;
+        if (!$value$plusargs("mode=%d", mode_value)) mode_value = 0;
+        mode = mode_value != 0;
 
         #1;
         vdda = model.value("vdda", 0, 0);
@@ -82,6 +87,7 @@ module fumsine_model_tb;
 
         $display("held_code = %0d", trim);
         $display("sat = %0d", sat);
+        $display("fifth = %0d", model.fifth);
         $display("cal_us = %.4f", (done_at - EN_RISE) * 1e-6);
         $finish;
     end

@@ -8,6 +8,7 @@ module fumsine_cal_model_tb;
     real vdda, vccd, vss, iref, vref;
     logic clk = 1'b0;
     logic en = 1'b0;
+    logic mode = 1'b0;
     real outp, outn;
     logic done, sat;
     logic [5:0] trim;
@@ -18,6 +19,7 @@ module fumsine_cal_model_tb;
         .vss(vss),
         .clk(clk),
         .en(en),
+        .mode(mode),
         .iref(iref),
         .vref(vref),
         .outp(outp),
