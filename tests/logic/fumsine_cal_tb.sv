@@ -197,6 +197,33 @@ module fumsine_cal_tb;
         done_time = $realtime;
     end
 
+    // held mode as the bench expects it: mode at the first clock edge after
+    // en rises, cleared by a falling en
+    logic mode_expected = 1'b0;
+    logic mode_pending = 1'b0;
+
+    always @(posedge en) mode_pending = 1'b1;
+
+    always @(posedge clk)
+        if (en && mode_pending) begin
+            mode_expected = mode;
+            mode_pending = 1'b0;
+        end
+
+    always @(negedge en) begin
+        mode_expected = 1'b0;
+        mode_pending = 1'b0;
+    end
+
+    // fifth is low through the search and follows run in the held mode
+    always @(negedge clk)
+        if (reset_seen) begin
+            if (dut.mode_held !== mode_expected)
+                fail($sformatf("held mode %b, not %b", dut.mode_held, mode_expected));
+            if (fifth !== (run && mode_expected))
+                fail($sformatf("fifth %b with run %b and the held mode %b", fifth, run, mode_expected));
+        end
+
     task automatic check_reset(input string label);
         if (outputs !== RESET_OUTPUTS)
             fail($sformatf("%s: outputs %b, not the reset values %b", label, outputs, RESET_OUTPUTS));
@@ -209,11 +236,11 @@ module fumsine_cal_tb;
 
     // en rises away from a clock edge, and a calibration cut short by a
     // falling en returns with finished low
-    task automatic calibrate(input real level, input int mode, input int code, input logic saturated,
+    task automatic calibrate(input real level, input int answers, input int code, input logic saturated,
                              input string label, output logic finished, output real en_to_done);
         realtime start;
         threshold = level;
-        cmp_mode = mode;
+        cmp_mode = answers;
         decisions = 6'b0;
         finished = 1'b0;
         en_to_done = -1.0;
@@ -235,7 +262,7 @@ module fumsine_cal_tb;
             fail($sformatf("%s: done %0d clocks after en, not %0d", label, done_edge - en_edge, CAL_CLOCKS));
         if (strobes != 6) fail($sformatf("%s: %0d strobes, not 6", label, strobes));
         if (trim != 6'(code)) fail($sformatf("%s: code %0d, not %0d", label, trim, code));
-        if (mode == NORMAL && trim != decisions) fail($sformatf("%s: code %b, decisions %b", label, trim, decisions));
+        if (answers == NORMAL && trim != decisions) fail($sformatf("%s: code %b, decisions %b", label, trim, decisions));
         if (sat !== saturated) fail($sformatf("%s: sat %b, not %b", label, sat, saturated));
         if ({half, bias_on, run, sample, strobe, done} !== 6'b110001)
             fail($sformatf("%s: half bias_on run sample strobe done %b", label,
@@ -245,6 +272,7 @@ module fumsine_cal_tb;
         repeat (3) @(negedge clk);
         if (run !== 1'b1 || edge_count - done_edge != 3)
             fail($sformatf("%s: run %b, %0d clocks after done", label, run, edge_count - done_edge));
+        if (fifth !== mode_expected) fail($sformatf("%s: fifth %b, not %b", label, fifth, mode_expected));
 
         begin
             logic [13:0] held = outputs;
@@ -267,10 +295,10 @@ module fumsine_cal_tb;
         if (finished) fail($sformatf("%s: not cut short", label));
     endtask
 
-    task automatic stuck(input int mode, input int code, input string label);
+    task automatic stuck(input int answers, input int code, input string label);
         logic finished;
         real ignored;
-        calibrate(200.0, mode, code, 1'b1, label, finished, ignored);
+        calibrate(200.0, answers, code, 1'b1, label, finished, ignored);
         if (!finished) fail($sformatf("%s: cut short", label));
     endtask
 
@@ -293,12 +321,68 @@ module fumsine_cal_tb;
             if (code < 0) level = drop_mv(6'd0) - 2.0;
             else if (code == 63) level = drop_mv(6'd63) + 0.6;
             else level = 0.5 * (drop_mv(6'(code)) + drop_mv(6'(code + 1)));
-            run_to(level, $sformatf("sweep %0d", code), time_320);
+            mode = code[0];
+            run_to(level, $sformatf("sweep %0d, mode %b", code, mode), time_320);
             disable_now($sformatf("disable after sweep %0d", code));
             repeat (3) @(negedge clk);
         end
+        mode = 1'b0;
         run_to(drop_mv(6'd20), "threshold on a code", ignored);
         disable_now("disable after threshold on a code");
+
+        // mode moved while en is high: nothing follows until en falls
+        mode = 1'b1;
+        fork
+            run_to(197.0, "mode moved in the search", ignored);
+            begin
+                repeat (5) @(negedge clk);
+                mode = 1'b0;
+                repeat (CAL_CLOCKS / 2) @(negedge clk);
+                #(half_period / 3) mode = 1'b1;
+                repeat (20) @(negedge clk);
+                mode = 1'b0;
+            end
+        join
+        if (fifth !== 1'b1) fail("mode moved in the search: fifth not held high");
+        begin
+            logic [13:0] held;
+            held = outputs;
+            mode = 1'b1;
+            repeat (STEP_CLOCKS) @(negedge clk);
+            mode = 1'b0;
+            repeat (STEP_CLOCKS) @(negedge clk);
+            if (outputs !== held) fail("mode moved while running: outputs moved");
+        end
+        disable_now("disable after mode moved");
+        repeat (3) @(negedge clk);
+        run_to(197.0, "mode taken at the next en", ignored);
+        if (fifth !== 1'b0) fail("mode taken at the next en: fifth high");
+        mode = 1'b1;
+        repeat (STEP_CLOCKS) @(negedge clk);
+        if (fifth !== 1'b0 || dut.mode_held !== 1'b0) fail("mode raised while running: fifth or the held mode rose");
+        disable_now("disable after the next en");
+
+        // mode moved between en and the first clock edge, and just after it
+        fork
+            run_to(222.0, "mode raised before the first clock", ignored);
+            begin
+                mode = 1'b0;
+                @(posedge en);
+                #(half_period / 4) mode = 1'b1;
+            end
+        join
+        if (fifth !== 1'b1) fail("mode raised before the first clock: fifth low");
+        disable_now("disable after mode raised before the first clock");
+        fork
+            run_to(222.0, "mode dropped after the first clock", ignored);
+            begin
+                @(posedge en);
+                @(posedge clk);
+                #(half_period / 4) mode = 1'b0;
+            end
+        join
+        if (fifth !== 1'b1) fail("mode dropped after the first clock: fifth low");
+        disable_now("disable after mode dropped after the first clock");
 
         // comparator stuck
         stuck(STUCK_HIGH, 63, "stuck high");
