@@ -52,7 +52,29 @@ module fumsine_cal_model_tb;
     logic watching = 1'b0;
 
     always @(posedge clk)
-        if (watching && $isunknown({trim, done, sat})) fail("unknown output");
+        if (watching && $isunknown({trim, done, sat, model.fifth})) fail("unknown output");
+
+    // held mode: mode at the first clock edge after en rises, cleared by a
+    // falling en, and fifth low until run rises
+    logic mode_expected = 1'b0;
+    logic mode_pending = 1'b0;
+
+    always @(posedge en) mode_pending = 1'b1;
+
+    always @(negedge en) begin
+        mode_expected = 1'b0;
+        mode_pending = 1'b0;
+    end
+
+    always @(posedge clk)
+        if (en && mode_pending) begin
+            mode_expected = mode;
+            mode_pending = 1'b0;
+        end
+
+    always @(negedge clk)
+        if (watching && model.fifth !== (model.run && mode_expected))
+            fail($sformatf("fifth %b with run %b and the held mode %b", model.fifth, model.run, mode_expected));
 
     // right code: the largest whose settled outn still reads above vref
     function automatic logic above(input int code);
@@ -103,7 +125,12 @@ module fumsine_cal_model_tb;
             && !(trim == 6'(expected - 1) && close_call(expected)))
             fail($sformatf("%s: code %0d, not %0d", label, trim, expected));
         if (sat !== expected_sat) fail($sformatf("%s: sat %b, not %b", label, sat, expected_sat));
-        $display("%s: code %0d sat %b", label, trim, sat);
+
+        // run follows done within three clocks, and fifth with it
+        repeat (4) @(posedge clk);
+        if (model.run !== 1'b1 || model.fifth !== mode_expected)
+            fail($sformatf("%s: run %b fifth %b, held mode %b", label, model.run, model.fifth, mode_expected));
+        $display("%s: code %0d sat %b fifth %b", label, trim, sat, model.fifth);
     endtask
 
     task automatic calibrate(input real current, input real load, input string label);
@@ -134,18 +161,21 @@ module fumsine_cal_model_tb;
         watching = 1'b1;
         repeat (4) @(posedge clk);
 
-        // loads and iref across their ranges
+        // loads and iref across their ranges, in both modes
         foreach (loads[i])
             foreach (currents[j]) begin
+                mode = ((i + j) % 2) != 0;
                 calibrate(currents[j], loads[i], $sformatf("load %.2f iref %.1f uA", loads[i], currents[j] * 1e6));
                 drop_en("disable");
                 repeat (3) @(posedge clk);
             end
 
         // both rails
+        mode = 1'b1;
         calibrate(6e-6, 1.0, "iref 6 uA, top rail");
         if (trim != 6'd63 || !sat) fail("top rail: not 63 with sat");
         drop_en("disable after top rail");
+        mode = 1'b0;
         calibrate(16e-6, 1.0, "iref 16 uA, bottom rail");
         if (trim != 6'd0 || !sat) fail("bottom rail: not 0 with sat");
         drop_en("disable after bottom rail");
@@ -178,6 +208,36 @@ module fumsine_cal_model_tb;
         end
         finish_and_check("stopped clock mid-search");
         drop_en("disable after stopped clock");
+
+        // mode moved while en is high, through the search and while running,
+        // and taken at the next en
+        iref = 10e-6;
+        model.load_scale[0] = 1.0;
+        model.load_scale[1] = 1.0;
+        mode = 1'b1;
+        release_en();
+        repeat (3) @(posedge clk);
+        #(CLOCK / 4) mode = 1'b0;
+        repeat (CAL_CLOCKS / 2) @(posedge clk);
+        #(CLOCK / 3) mode = 1'b1;
+        repeat (CAL_CLOCKS / 4) @(posedge clk);
+        mode = 1'b0;
+        finish_and_check("mode moved in the search");
+        if (model.fifth !== 1'b1) fail("mode moved in the search: fifth not high");
+        begin
+            logic [7:0] held;
+            held = {trim, done, sat};
+            mode = 1'b1;
+            repeat (16) @(posedge clk);
+            mode = 1'b0;
+            repeat (16) @(posedge clk);
+            if ({trim, done, sat, model.fifth} !== {held, 1'b1}) fail("mode moved while running: outputs moved");
+        end
+        drop_en("disable after mode moved");
+        repeat (3) @(posedge clk);
+        calibrate(10e-6, 1.0, "mode taken at the next en");
+        if (model.fifth !== 1'b0) fail("mode taken at the next en: fifth high");
+        drop_en("disable after the next en");
 
         $display("failures = %0d", failures);
         $finish;

@@ -115,8 +115,10 @@ module fumsine_cal_reset_tb;
 
     initial begin
         if (power_up) begin
-            // en high from power-up, then one falling en mid high phase
+            // en high from power-up in the fifth mode, then one falling en mid
+            // high phase
             en = 1'b1;
+            mode = 1'b1;
             repeat (50) @(posedge clk);
             #0.3 count_power_up();
             en = 1'b0;
@@ -126,8 +128,8 @@ module fumsine_cal_reset_tb;
             #2.0 en = 1'b1;
             calibrate();
             repeat (20) @(posedge clk);
-            if (trim !== 6'b101010 || done !== 1'b1 || sat !== 1'b0) begin
-                $display("calibration after power-up held trim %b, done %b, sat %b", trim, done, sat);
+            if (trim !== 6'b101010 || done !== 1'b1 || sat !== 1'b0 || fifth !== 1'b1) begin
+                $display("calibration after power-up held trim %b, done %b, sat %b, fifth %b", trim, done, sat, fifth);
                 $fatal(1);
             end
         end else begin

@@ -46,15 +46,19 @@ the drive's netlist must be made there as well.
 
 tests/logic holds the self-checking Icarus bench of the calibration logic
 and the bench of its co-simulation wrapper, run by `make test-logic` at
-several step counts and once under Verilator.
+several step counts and once under Verilator. The code sweep alternates
+the two modes, and at every clock the held mode must equal mode at the
+first clock edge after en rose and fifth must equal run in that mode. A
+mode moved during the search, while running and just before and after the
+first clock edge must change nothing until en falls and rises again.
 
 The logic bench of the sign-off (benches/logic/run.tcl, rows logic_bench
 and logic_reset) runs two more:
 
 | Bench | Simulator | Checks |
 |---|---|---|
-| fumsine_cal_model_tb | Verilator | The logic inside the model with model/params_tt.txt: the held code and sat against the largest code whose settled outn still reads above vref, at load currents of 0.85, 1 and 1.2 times and iref of 9.5, 10 and 10.5 uA, both rails, en dropped mid-search, and a clock stopped for 1 us mid-search; prints failures |
-| fumsine_cal_reset_tb | Icarus | Every output known at every clock edge and output change from the first low en on, through a calibration, en dropped mid-search and a stopped clock; prints reset_unknowns |
+| fumsine_cal_model_tb | Verilator | The logic inside the model with model/params_tt.txt: the held code and sat against the largest code whose settled outn still reads above vref, at load currents of 0.85, 1 and 1.2 times and iref of 9.5, 10 and 10.5 uA, both rails, en dropped mid-search, and a clock stopped for 1 us mid-search, in both modes, with fifth following run in the held mode and a mode moved while en is high taken only at the next en; prints failures |
+| fumsine_cal_reset_tb | Icarus | Every output known at every clock edge and output change from the first low en on, through a calibration, en dropped mid-search and a stopped clock; prints reset_unknowns. Its power-up run holds en and mode high from time zero and counts the outputs still unknown before the first falling en (power_up_unknowns, 13 of the 14) |
 
 ## Planted faults
 
