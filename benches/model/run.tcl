@@ -3,9 +3,10 @@
 #
 # The model bench, run by signoff at one corner with SIGNOFF_DIR,
 # SIGNOFF_HEADER and SIGNOFF_NETLIST set: the block benches fill
-# model_params.txt, the model calibrates and plays the 20 MHz tone, the
-# transistors play the same tone at the code that the model held, and the
-# two are compared at H2, H3 and H5.
+# model_params.txt, the model calibrates and plays the 20 MHz tone and the
+# fifth-mode tone, the transistors play the same tones at the code that the
+# model held, and the two are compared at H2, H3 and H5 and at the fifth
+# mode's in-band spur level.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches common verilate.tcl]
@@ -75,7 +76,16 @@ puts $message
 if {[catch {exec sh -c "cd '$folder' && '$model' > model.log 2>&1"}]} {
     fail "the model failed (see [file join $folder model.log])"
 }
-lassign [figures [file join $folder model.log] {held_code sat cal_us}] code sat cal_us
+lassign [figures [file join $folder model.log] {held_code sat cal_us fifth}] code sat cal_us fifth
+if {$fifth != 0} { fail "the model's fifth rose with mode low" }
+
+# model in the fifth mode: the same calibration, then one period of fclk/16
+if {[catch {exec sh -c "cd '$folder' && '$model' +mode=1 +wave=model_fifth_wave.txt > model_fifth.log 2>&1"}]} {
+    fail "the model failed in the fifth mode (see [file join $folder model_fifth.log])"
+}
+lassign [figures [file join $folder model_fifth.log] {held_code fifth}] fifth_code fifth
+if {$fifth != 1} { fail "the model's fifth stayed low with mode high" }
+if {$fifth_code != $code} { fail "the model held code $fifth_code in the fifth mode against $code" }
 
 set deck [string map [list {$ROOT} $root] [read_text [file join $root benches model model_tone.spice]]]
 write_text [file join $folder model_tone.spice] $deck
@@ -86,6 +96,17 @@ foreach line [split [read_text [file join $folder model_tone.log]] \n] {
     if {[regexp -nocase {^\s*error\b|\berror:} $line]} { fail "model spectrum: $line" }
 }
 lassign [figures [file join $folder model_tone.log] {fund_mvpp sfdr_db}] fund_mvpp sfdr_db
+
+set deck [string map [list {$ROOT} $root] [read_text [file join $root benches model model_bandpass.spice]]]
+write_text [file join $folder model_bandpass.spice] $deck
+if {[catch {exec sh -c "cd '$folder' && ngspice -b model_bandpass.spice > model_bandpass.log 2>&1"}]} {
+    fail "model bandpass spectrum failed (see [file join $folder model_bandpass.log])"
+}
+foreach line [split [read_text [file join $folder model_bandpass.log]] \n] {
+    if {[regexp -nocase {^\s*error\b|\berror:} $line]} { fail "model bandpass spectrum: $line" }
+}
+lassign [figures [file join $folder model_bandpass.log] {tone_mvpp spur_dbc sfdr_db}] \
+    bandpass_tone_mvpp bandpass_spur_dbc bandpass_sfdr_db
 
 # transistors at the held code
 set channel [open $paramfile a]
@@ -99,6 +120,8 @@ if {[catch {exec tclsh [file join $root benches model block.tcl] [file join $fol
 puts $message
 set transistor_sfdr [param $paramfile tone_sfdr_db 0 0]
 set transistor_fund [param $paramfile tone_fund_vpp 0 0]
+set transistor_bandpass_spur [param $paramfile tone_bandpass_spur_dbc 0 0]
+set transistor_bandpass_tone [param $paramfile tone_bandpass_vpp 0 0]
 
 # harmonics 2 to 17 of both tones, one by one
 set model_levels [dict create]
@@ -140,3 +163,9 @@ puts "sfdr_error_db = [format %.4f [expr {abs($sfdr_db - $transistor_sfdr)}]]"
 foreach name $harmonic_names value $harmonic_figures {
     puts "$name = [format %.4f $value]"
 }
+puts "model_bandpass_tone_mvpp = [format %.4f $bandpass_tone_mvpp]"
+puts "model_bandpass_sfdr_db = [format %.4f $bandpass_sfdr_db]"
+puts "model_bandpass_spur_dbc = [format %.4f $bandpass_spur_dbc]"
+puts "transistor_bandpass_tone_mvpp = [format %.4f [expr {1000.0 * $transistor_bandpass_tone}]]"
+puts "transistor_bandpass_spur_dbc = [format %.4f $transistor_bandpass_spur]"
+puts "bandpass_spur_error_db = [format %.4f [expr {abs($bandpass_spur_dbc - $transistor_bandpass_spur)}]]"

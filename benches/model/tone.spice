@@ -1,4 +1,4 @@
-Short tone of the transistor blocks at a held code, no calibration logic
+Short tones of the transistor blocks at a held code in both modes, no calibration logic
 
 * Gear at reltol 1e-4, because H2, H3 and H5 then move by under 0.2 dB at
 * 1e-5, while with trapezoidal integration H2 still moved by 0.4 dB from
@@ -10,7 +10,12 @@ Short tone of the transistor blocks at a held code, no calibration logic
 .param run_at = {10 * tclk + 0.35n}
 .param periods = 4
 .param stop = {10 * tclk + periods * 16 * tclk + 5n}
+.param fifth_periods = 3
+.param fifth_stop = {10 * tclk + fifth_periods * 16 * tclk + 5n}
 .csparam stop = {stop}
+.csparam fifth_stop = {fifth_stop}
+.csparam run_at = {run_at}
+.csparam vccd_level = {vccd}
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
@@ -53,7 +58,12 @@ xot 0 0 0 vccd vccd strobe sky130_fd_sc_hd__clkbuf_2
 vrun runsrc 0 pwl(0 0 {run_at} 0 {run_at + 100p} {vccd})
 xor runsrc 0 0 vccd vccd run sky130_fd_sc_hd__clkbuf_2
 
-xdrive clk run 0 p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd 0 fumsine_drive
+* fifth stays low for the fundamental tone, and the fifth-mode tone sets it
+* to rise with run, as the logic gives it
+vfifth fifthsrc 0 pwl(0 0 {run_at} 0 {run_at + 100p} 0)
+xof fifthsrc 0 0 vccd vccd fifth sky130_fd_sc_hd__clkbuf_2
+
+xdrive clk run fifth p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vccd 0 fumsine_drive
 xbias vdda 0 iref ix vcn vcp trim5 trim4 trim3 trim2 trim1 trim0 half bias_on fumsine_bias
 xarray vdda 0 ix vcn vcp outp outn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 fumsine_array
 xloads vdda outp outn 0 fumsine_loads
@@ -90,6 +100,7 @@ cw_trim0 trim0 0 10f
 cw_half half 0 10f
 cw_bias_on bias_on 0 10f
 cw_run run 0 10f
+cw_fifth fifth 0 10f
 cw_sample sample 0 10f
 cw_strobe strobe 0 10f
 cw_cmp cmp 0 10f
@@ -152,6 +163,41 @@ setscale wave_time
 wrdata tone_wave.txt wave
 setplot $tone_plot
 destroy $wave_plot
+
+* fifth-harmonic mode
+let fifth_rise = run_at + 100p
+alter @vfifth[pwl] = [ 0 0 $&run_at 0 $&fifth_rise $&vccd_level ]
+tran 48.828125p $&fifth_stop 0 200p
+let vdiff = v(outp) - v(outn)
+let fund = 20e6
+let bandpass_signal = vdiff
+let bandpass_base = fund
+let bandpass_end = fifth_stop - 1 / fund
+source $ROOT/meas/bandpass.ctl
+let previous_tone_mvpp = bandpass_tone_mvpp
+let previous_spur_dbc = bandpass_spur_dbc
+let bandpass_end = fifth_stop
+source $ROOT/meas/bandpass.ctl
+print previous_tone_mvpp previous_spur_dbc bandpass_tone_mvpp bandpass_spur_dbc bandpass_sfdr_db
+
+let drift = abs(bandpass_tone_mvpp - previous_tone_mvpp) / bandpass_tone_mvpp
+if drift > 1e-3
+  echo "tone: error: the fifth-mode tone moved by $&drift from the period before"
+  quit 1
+end
+
+set print_name = tone_bandpass_spur_dbc
+let print_values = bandpass_spur_dbc
+let print_columns = 1
+let print_first = 0
+source $ROOT/meas/model_print.ctl
+set print_name = tone_bandpass_vpp
+let print_values = bandpass_tone_mvpp / 1000
+source $ROOT/meas/model_print.ctl
+set print_name = tone_bandpass_dbc
+let print_values = bandpass_dbc[1, 21]
+let print_first = 1
+source $ROOT/meas/model_print.ctl
 .endc
 
 .end
