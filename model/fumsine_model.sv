@@ -278,8 +278,11 @@ module fumsine_model #(
     endfunction
 
     // phase routing
-    // In the fifth-harmonic mode tap k carries the weight that the phase
-    // sin(5 (k + 1/2) pi/8) asks for, so taps 3 and 4 take Q_N of their flop.
+    // In the fifth-harmonic mode each tap takes the flop whose phase k asks
+    // for the tap's weight in sin(5 (k + 1/2) pi/8), and taps 3 and 4 take
+    // Q_N for the two negative weights. Taps 3 and 4 move to outp at the
+    // first falling edge after fifth rises, where the drive's open latches
+    // pass them at once, so only the start of the tone differs.
     localparam int FIFTH_FLOP [TAPS] = '{1, 3, 0, 2, 5, 7, 4, 6};
     localparam logic [TAPS-1:0] FIFTH_INVERTED = 8'b0001_1000;
 
