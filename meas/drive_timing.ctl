@@ -12,6 +12,15 @@ foreach name drive_vccd drive_tclk drive_t0
     quit 1
   end
 end
+if ( drive_phases eq drive_phases )
+  if ( length(drive_phases) ne 8 )
+    echo "drive_timing: error: drive_phases must hold one phase for each of the 8 taps"
+    quit 1
+  end
+else
+  echo "drive_timing: error: no vector drive_phases"
+  quit 1
+end
 foreach node p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7
   if ( v($node) eq v($node) )
   else
@@ -27,6 +36,12 @@ if ( drive_tclk le 0 )
   echo "drive_timing: error: drive_tclk must be positive"
   quit 1
 end
+foreach tap 0 1 2 3 4 5 6 7
+  if ( (drive_phases[$tap] lt 0) or (drive_phases[$tap] gt 15) or (drive_phases[$tap] ne floor(drive_phases[$tap])) )
+    echo "drive_timing: error: the phase of tap $tap must be a whole number from 0 to 15"
+    quit 1
+  end
+end
 let drive_t1 = drive_t0 + 16 * drive_tclk
 if ( (drive_t0 lt time[0]) or (drive_t1 gt time[length(time) - 1]) )
   echo "drive_timing: error: window outside the simulated time"
@@ -37,7 +52,8 @@ end
 * Each output must rise and fall exactly once in the window, so a missing or a
 * second edge stops the script rather than pairing the wrong edges. A control-mode
 * meas keeps seven digits, so each time is measured again from its own rounded
-* value to keep femtosecond resolution in microsecond runs.
+* value to keep femtosecond resolution in microsecond runs. A tap on phase k + 8,
+* the Q_N of flop k, falls before it rises in the window.
 let drive_half = drive_vccd / 2
 let drive_p_rise = vector(8)
 let drive_p_fall = vector(8)
@@ -72,9 +88,17 @@ foreach tap 0 1 2 3 4 5 6 7
     echo "drive_timing: error: tap $tap has a second edge in the window"
     quit 1
   end
-  if ( (drive_p_up ge drive_p_down) or (drive_n_down ge drive_n_up) or (drive_cross_up ge drive_cross_down) )
-    echo "drive_timing: error: tap $tap edges out of order"
-    quit 1
+  let drive_inverted = drive_phases[$tap] ge 8
+  if ( drive_inverted )
+    if ( (drive_p_up le drive_p_down) or (drive_n_down le drive_n_up) or (drive_cross_up le drive_cross_down) )
+      echo "drive_timing: error: tap $tap edges out of order"
+      quit 1
+    end
+  else
+    if ( (drive_p_up ge drive_p_down) or (drive_n_down ge drive_n_up) or (drive_cross_up ge drive_cross_down) )
+      echo "drive_timing: error: tap $tap edges out of order"
+      quit 1
+    end
   end
 
   let drive_at_p_up = $&drive_p_up
@@ -112,7 +136,7 @@ end
 * figures
 * The duty is that of the steering, the time p is above n, because the intended
 * overlap stretches the high time of each gate at half supply.
-let drive_steer = drive_cross_fall - drive_cross_rise - 8 * drive_tclk
+let drive_steer = drive_cross_fall - drive_cross_rise - 8 * drive_tclk + 16 * drive_tclk * (drive_phases ge 8)
 let duty_err_ps = vecmax(abs(drive_steer)) * 1e12
 
 let drive_skew_rise = vecmax(abs(drive_p_rise - drive_n_fall))
@@ -123,9 +147,17 @@ if ( drive_skew_fall gt drive_skew_rise )
 end
 
 * each edge set has its own common delay
-let drive_grid = vector(8) * drive_tclk
+* p rises and n falls at its phase, and p falls and n rises 8 clocks later
+let drive_grid_rise = drive_phases * drive_tclk
+let drive_grid_fall = ((drive_phases + 8) % 16) * drive_tclk
 let tap_skew_ps = 0
 foreach edges drive_p_rise drive_p_fall drive_n_rise drive_n_fall
+  let drive_grid = drive_grid_rise
+  strcmp drive_falling "$edges" "drive_p_fall"
+  strcmp drive_rising_n "$edges" "drive_n_rise"
+  if ( ($drive_falling eq 0) or ($drive_rising_n eq 0) )
+    let drive_grid = drive_grid_fall
+  end
   let drive_offset = $edges - drive_grid
   let drive_worst = vecmax(abs(drive_offset - mean(drive_offset))) * 1e12
   if ( drive_worst gt tap_skew_ps )

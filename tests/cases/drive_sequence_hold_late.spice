@@ -1,5 +1,5 @@
 drive sequence, hold window after the reset sample
-* expect-fail drive_sequence: error: the hold window must end at the reset sample
+* expect-fail drive_sequence: error: the hold window must end at or before the reset sample
 vp0 p0 0 pulse(0 1.8 4.475n 50p 50p 7.95n 16n)
 vn0 n0 0 pulse(1.8 0 4.475n 50p 50p 7.95n 16n)
 vp1 p1 0 pulse(0 1.8 5.475n 50p 50p 7.95n 16n)
@@ -24,6 +24,8 @@ let drive_tclk = 1e-9
 let drive_first = 5e-9
 let drive_states = 32
 let drive_hold_from = 4.5e-9
+let drive_hold_to = 4e-9
+let drive_phases = vector(8)
 source $ROOT/meas/drive_sequence.ctl
 quit 0
 .endc

@@ -25,6 +25,8 @@ let drive_tclk = 1e-9
 let drive_first = 5e-9
 let drive_states = 32
 let drive_hold_from = 0.5e-9
+let drive_hold_to = 4e-9
+let drive_phases = vector(8)
 source $ROOT/meas/drive_sequence.ctl
 quit 0
 .endc

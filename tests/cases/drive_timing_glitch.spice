@@ -23,6 +23,7 @@ tran 10p 33n
 let drive_vccd = 1.8
 let drive_tclk = 1e-9
 let drive_t0 = 16e-9
+let drive_phases = vector(8)
 source $ROOT/meas/drive_timing.ctl
 quit 0
 .endc

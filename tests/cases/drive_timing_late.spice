@@ -25,6 +25,7 @@ tran 1n 1033n
 let drive_vccd = 1.8
 let drive_tclk = 1e-9
 let drive_t0 = 1016e-9
+let drive_phases = vector(8)
 source $ROOT/meas/drive_timing.ctl
 quit 0
 .endc
