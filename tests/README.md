@@ -68,3 +68,4 @@ bug.
 | tail_unit_line.patch | tap 0's tail unit on gate line g1 in the schematic and the layout alike | model_sfdr, after a new extraction |
 | sat_wrong_side.patch | sat taken on the wrong side of the last decision | logic_bench |
 | array_gate_line.patch | one g2 unit of the layout on line g3 (fumsine_array.toml) | lvs |
+| scrambler_neighbour.patch | tap 1 on phase 4 in place of 3 in the fifth mode | scrambler_sequence |
