@@ -17,9 +17,10 @@ vclk clksrc 0 pulse(0 {vccd} 0 100p 100p {0.5 / fclk - 100p} {1 / fclk})
 set num_threads=1
 save v(outp) v(outn) v(en) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vccd) i(vdda) i(vccd)
 
-* tstep is 1/64 of a clock, so the staircase period of 16 clocks is 1024
-* steps
-let tran_step = 1 / (64 * fclk)
+* The staircase period of 16 clocks is 1000 steps. A step of 1/64 of a
+* clock would be printed to six digits in the tran line, which at other
+* clocks leaves the period off the step grid.
+let tran_step = 16 / (1000 * fclk)
 let tone_end = 442 / fclk
 let tran_max = 320 / fclk
 tran $&tran_step $&tone_end 0 $&tran_max

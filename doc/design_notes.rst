@@ -385,6 +385,27 @@ SFDR after the standby changes
    cost of the drive's gate switching while disabled (2 to 5 uA at
    320 MHz); it was not tried.
 
+Pass gates of the scrambler slowed the counter
+   With the scrambler's pass gates and their 6 fF route estimate on the
+   dfrbp_1 counter, the last tap input settled 0.004 ns before the tap
+   latch opened at ss_cold and 320 MHz, against 0.584 ns without the
+   scrambler (drive bench, outside CI). Q_N rising is the slow edge, as its
+   single high-threshold pfet charges the gates' channel and diffusion and
+   the tap input behind them, and the gates' own resistance adds only about
+   0.07 ns. Wider gates made it worse (nfet 2 and pfet 6 um gave -0.335 ns),
+   because they load the flop more than they speed the path. The counter
+   now uses dfrbp_2, whose internal node names are the same, and the
+   margin is 0.234 ns with 1 and 3 um gates (row drive_latch_margin, at
+   least 0.2 ns at ss_cold).
+
+Both switches of taps 3 and 4 low at the run edge
+   In the fifth mode fifth rises with run while the tap latches are open,
+   so taps 3 and 4 move to the fifth routing's reset state at once. For
+   about 0.12 ns at ss_cold both gates of those taps are low, because the
+   rising input passes the nfet before the complement of fifth has fallen.
+   It happens once, more than a clock before the first count, and pulls
+   the tail node down by about 70 mV by hand. It was left as it is.
+
 Comparator
 ----------
 
@@ -535,6 +556,14 @@ Transistor tone of the model bench converged with gear
    keeps its 10 ps step limit, because the model's H3 and H5 hang on edge
    times below a picosecond (20 ps moved them by 2.2 and 5 dB). The whole
    model bench took 445 s of CPU at tt with the machine nearly idle.
+
+Model stopped as the fifth mode started
+   The model's load table was held flat above vdda, so its conductance
+   there was zero. When the fifth mode starts, taps 3 and 4 move to outp
+   at once and their gate feedthrough lifts outp more than 1 mV above
+   vdda, and the step solution divided by zero. The load now continues
+   along its end segments. The fundamental tone at tt was unchanged to the
+   last digit.
 
 Simulation
 ----------
@@ -1151,3 +1180,15 @@ Whole-circuit CPU against the limit
    edge costs more time points and iterations. The startup bench replaced
    cal_iref_low (465 s in the run of e3c7a68; 807 s for startup) and the
    recovery and standby benches take 88 and 40 s.
+
+A comparison in control text redirected the output
+   The bandpass bench first set its sat flag with `let sat_high = sat_level
+   > 0.5`, which ngspice reads as a redirection to a file named 0.5, so
+   the flag held the level itself. It uses the operator gt.
+
+Margin crossing inside the last time step
+   A tap input's 90 % crossing 3 ps before the latch opened fell inside
+   the simulator's last step before the opening, so a measure that ended
+   at the opening found no crossing. The margin search runs to the next
+   launch edge and checks that a crossing exists before it measures, as a
+   failed measure voids a sign-off run.

@@ -378,17 +378,24 @@ that later work mends say plainly that nothing covers them yet.
        put taps 3 and 4 on outp during the search, so the search would
        need 1.62 times the current and saturate.
      - serious
-     - Planned: the scrambler routes the fundamental mode while run is
-       low and the latched mode once run rises.
-     - Nothing yet; listed in signoff/pending as bandpass.
+     - The logic's fifth output rises with run and only when the held
+       mode is 1, so the scrambler routes the fundamental mode through
+       the search and the held mode once run rises.
+     - bandpass rows bandpass_code_tt, bandpass_code_ss_cold and
+       bandpass_code_ff_hot (the held code within one of sine20's) and
+       bandpass_sat at the three corners; the logic benches check fifth
+       against run and the held mode at every clock in both modes.
    * - P2
      - A kit mux2 in the scrambler would put the tap latch's data 0.2 to
        0.3 ns after the latch opens at ss_cold and 320 MHz, and the edges
        would follow the data (H2 near -41 to -52 dBc at 20 MHz).
      - serious
-     - Planned: pass gates, static while run is high, and the drive bench
-       printing the data-to-latch margin at ss_cold and 320 MHz.
-     - Nothing yet; listed in signoff/pending as bandpass.
+     - Pass gates (nfet 1 um, pfet 3 um), static while run is high. With
+       them on dfrbp_1 flops the margin fell to 0.004 ns at ss_cold, so
+       the counter uses dfrbp_2.
+     - drive_latch_margin (at least 0.2 ns at ss_cold and 320 MHz); every
+       drive row in both modes at 320 MHz; scrambler_sequence with its
+       planted fault; sfdr_20mhz.
    * - P3
      - With clk running and en low the drive's clock gate draws 1.9 to
        4.9 uA and the logic's clock tree about 0.13 mA at 320 MHz, and
@@ -416,9 +423,12 @@ that later work mends say plainly that nothing covers them yet.
        (H11 near -12 dBc), and its mismatch spurs are about 14 dB worse
        against its tone.
      - minor
-     - Planned: an in-band spur level with the full SFDR beside it, and
-       the amplitude given per corner.
-     - Nothing yet; listed in signoff/pending as bandpass.
+     - The bandpass bench prints the in-band spur level (multiples 1 to 13
+       of fclk/16 but the 5th and 11th) with the full SFDR and both images
+       beside it; the datasheet gives the tone per corner.
+     - bandpass_spur (at least 35 dBc at the three corners);
+       model_bandpass_spur; datasheet, Fifth-harmonic mode. The mismatch
+       run of 8 samples is outside CI.
    * - P6
      - iref removed while en is high keeps done high as ix decays, and
        iref returning during a search holds a wrong code without sat.
