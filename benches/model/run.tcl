@@ -56,6 +56,19 @@ proc param {paramfile name i j} {
     fail "$paramfile has no $name $i $j"
 }
 
+# a spectrum deck of benches/model on the model's wave; returns its log
+proc spectrum_deck {root folder name label} {
+    set deck [string map [list {$ROOT} $root] [read_text [file join $root benches model $name.spice]]]
+    write_text [file join $folder $name.spice] $deck
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b $name.spice > $name.log 2>&1"}]} {
+        fail "$label failed (see [file join $folder $name.log])"
+    }
+    foreach line [split [read_text [file join $folder $name.log]] \n] {
+        if {[regexp -nocase {^\s*error\b|\berror:} $line]} { fail "$label: $line" }
+    }
+    return [file join $folder $name.log]
+}
+
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
@@ -87,25 +100,8 @@ lassign [figures [file join $folder model_fifth.log] {held_code fifth}] fifth_co
 if {$fifth != 1} { fail "the model's fifth stayed low with mode high" }
 if {$fifth_code != $code} { fail "the model held code $fifth_code in the fifth mode against $code" }
 
-set deck [string map [list {$ROOT} $root] [read_text [file join $root benches model model_tone.spice]]]
-write_text [file join $folder model_tone.spice] $deck
-if {[catch {exec sh -c "cd '$folder' && ngspice -b model_tone.spice > model_tone.log 2>&1"}]} {
-    fail "model spectrum failed (see [file join $folder model_tone.log])"
-}
-foreach line [split [read_text [file join $folder model_tone.log]] \n] {
-    if {[regexp -nocase {^\s*error\b|\berror:} $line]} { fail "model spectrum: $line" }
-}
-lassign [figures [file join $folder model_tone.log] {fund_mvpp sfdr_db}] fund_mvpp sfdr_db
-
-set deck [string map [list {$ROOT} $root] [read_text [file join $root benches model model_bandpass.spice]]]
-write_text [file join $folder model_bandpass.spice] $deck
-if {[catch {exec sh -c "cd '$folder' && ngspice -b model_bandpass.spice > model_bandpass.log 2>&1"}]} {
-    fail "model bandpass spectrum failed (see [file join $folder model_bandpass.log])"
-}
-foreach line [split [read_text [file join $folder model_bandpass.log]] \n] {
-    if {[regexp -nocase {^\s*error\b|\berror:} $line]} { fail "model bandpass spectrum: $line" }
-}
-lassign [figures [file join $folder model_bandpass.log] {tone_mvpp spur_dbc sfdr_db}] \
+lassign [figures [spectrum_deck $root $folder model_tone "model spectrum"] {fund_mvpp sfdr_db}] fund_mvpp sfdr_db
+lassign [figures [spectrum_deck $root $folder model_bandpass "model bandpass spectrum"] {tone_mvpp spur_dbc sfdr_db}] \
     bandpass_tone_mvpp bandpass_spur_dbc bandpass_sfdr_db
 
 # transistors at the held code
