@@ -241,6 +241,100 @@ state into the sequence within 13 clocks. A counter that powers up with
 run high therefore settles within one output cycle (drive_recovery bench,
 three start states at ss_cold, 13 clocks).
 
+Fifth-harmonic mode
+~~~~~~~~~~~~~~~~~~~
+
+With mode high at enable, the tone is the staircase's fifth harmonic at
+5 fclk/16, so one clock range gives 5 to 100 MHz as well as 1 to 20 MHz
+(dissertation, Section 3.3.5 and Table 3.2). The taps keep their
+currents. A phase scrambler of pass gates in the drive gives each tap
+driver the Q and Q_N of another counter flop, so that phase k carries the
+weight sin(5 (k + 1/2) pi/8), and taps 3 and 4 take Q_N for the two
+negative weights.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - Weight
+     - Phase, fundamental
+     - Phase, fifth harmonic
+   * - 0, 7
+     - 0.1951
+     - 0, 7
+     - 1, 6
+   * - 1, 6
+     - 0.5556
+     - 1, 6
+     - 3, 4
+   * - 2, 5
+     - 0.8315
+     - 2, 5
+     - 0, 7
+   * - 3, 4
+     - 0.9808
+     - 3, 4
+     - 2, 5 inverted
+
+mode is taken at the first clock after en rises, and must be steady from
+before en rises until that clock. It is held until en falls, so a change
+of mode while en is high takes effect only at the next enable. The
+calibration is the same DC search in both modes. The logic's fifth
+output, which switches the scrambler, rises with run and only when the
+held mode is 1, so the search sees the fundamental routing and holds the
+fundamental mode's code. In the fifth routing the counter's reset state
+would put taps 3 and 4 on outp during the search, and the search would
+saturate. The pass gates are static while run is high and add about
+20 ps between the flops and the tap latches, which open half a clock
+after the counter launches. The tap inputs settle @MARGIN@ ns before the
+latch opens at ss_cold and 320 MHz (drive bench, drive_latch_margin),
+which is why the counter uses dfrbp_2.
+
+The tone has one fifth of the fundamental mode's amplitude before the
+output pole, which then takes it down by a factor that follows the pole
+over corners, and the search, a DC measurement, cannot correct that.
+The images at the 11th and 21st multiples of fclk/16 are not cancelled.
+The in-band spur level counts every multiple of fclk/16 from the 1st to
+the 13th except the 5th (the tone) and the 11th (the image), as the
+dissertation's Table 3.2 leaves out the harmonics that a mode cannot
+cancel; the full SFDR, with the images, is given beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 320 MHz (100 MHz tone)
+     - tt
+     - ss_cold
+     - ff_hot
+@BANDPASS_TABLE@
+
+The figures come from the bandpass bench in @BANDPASS_RUN@ (schematic with
+the extracted array): calibration from en at 320 MHz, then the tone over
+the staircase period that ends three periods after done. Rows hold the
+held code within one of sine20's at the same corner, sat low, and the
+in-band spur level at 35 dBc or more at every corner.
+
+Two runs outside CI, on the circuit of commit f45b41d at tt (schematic
+with the extracted array), cover the rest. With a 64 MHz clock, a 20 MHz
+tone, the search held code 26 and the tone was 78.3 mVpp, with an
+in-band spur level of 54.7 dBc (the 1st multiple), the image at the 11th
+multiple at -7.5 dBc and at the 21st at -15.0 dBc, and 0.516 mA of supply
+current (``signoff sim signoff/fumsine.toml bandpass --corner tt --samples
+0 --at fclk=64e6``). Over the 8 fixed-seed mismatch samples at tt and
+320 MHz (``--samples 8``) no sample raised sat, the held codes lay from 25
+to 31, the tone from 53.8 to 54.4 mVpp, and the in-band spur level from
+29.4 to 36.6 dBc, always at the 1st multiple. Three samples fell below
+35 dBc (31.9, 29.4 and 32.2 dBc in samples 2, 4 and 6). Tap mismatch and
+timing spurs do not shrink with the tone, so against it they stand about
+14 dB higher than in the fundamental mode, and no row holds the fifth
+mode over mismatch.
+
+.. image:: bandpass_tt.png
+
+The plot shows two staircase periods of outp - outn and the levels of
+the multiples of fclk/16 against the tone, from the transistor run named
+in its title.
+
 Devices
 ~~~~~~~
 

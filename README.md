@@ -250,6 +250,8 @@ Longer runs are make targets outside CI:
 | `make flow` | The calibration logic through the stock flow alone, and doc/logic_layout.png |
 | `make model-params` | The model's block benches at tt, written to model/params_tt.txt for the logic bench |
 | `make model-mc` | The model over 1000 mismatch draws at each of tt, ss_cold and ff_hot, with spreads from 20 kit mismatch runs of the block benches; writes build/model-mc (summary.txt, sigmas.txt, one CSV a corner) |
+| `signoff sim signoff/fumsine.toml bandpass --corner tt --samples 0 --at fclk=64e6` | The fifth-harmonic mode with a 64 MHz clock, a 20 MHz tone |
+| `signoff sim signoff/fumsine.toml bandpass --corner tt --samples 8` | The fifth-harmonic mode at 320 MHz over the 8 fixed-seed mismatch samples at tt, with the nominal run |
 
 ## Layout of the repository
 
