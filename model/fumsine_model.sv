@@ -25,9 +25,8 @@ module fumsine_model #(
     localparam int IX_POINTS = 5;
     localparam int MAX_POINTS = 201;
 
-    // integration step and its sub-steps for the tap currents
+    // integration step
     localparam real STEP = 25.0;
-    localparam int SUBSTEPS = 5;
 
     // edge indices of the drive tables
     localparam int P_RISE = 0;
@@ -48,6 +47,7 @@ module fumsine_model #(
     int  steer_points;
     real steer_dv [MAX_POINTS];
     real steer [TAPS][MAX_POINTS];
+    real steer_area [TAPS][MAX_POINTS];
     real tail_cap [TAPS][2];
     real charge [TAPS][4];
     real charge_slope [TAPS][4];
@@ -160,6 +160,12 @@ module fumsine_model #(
             steer_dv[point] = value("steer_dv", point, 0);
             for (int tap = 0; tap < TAPS; tap++) steer[tap][point] = value("steer", tap, point);
         end
+        for (int tap = 0; tap < TAPS; tap++) begin
+            steer_area[tap][0] = 0.0;
+            for (int point = 1; point < steer_points; point++)
+                steer_area[tap][point] = steer_area[tap][point - 1] + 0.5 * (steer[tap][point - 1] + steer[tap][point])
+                                         * (steer_dv[point] - steer_dv[point - 1]);
+        end
 
         load_points = count("load_v");
         if (load_points < 2 || load_points > MAX_POINTS) $fatal(1, "fumsine_model: %0d load points", load_points);
@@ -197,6 +203,21 @@ module fumsine_model #(
         while (steer_dv[upper] < difference) upper++;
         share = (difference - steer_dv[upper - 1]) / (steer_dv[upper] - steer_dv[upper - 1]);
         return steer[tap][upper - 1] + share * (steer[tap][upper] - steer[tap][upper - 1]);
+    endfunction
+
+    // integral of the steering table from its first point
+    function automatic real steer_integral(input int tap, input real difference);
+        int upper = 1;
+        real width;
+        real gradient;
+        int last = steer_points - 1;
+        if (difference <= steer_dv[0]) return steer[tap][0] * (difference - steer_dv[0]);
+        if (difference >= steer_dv[last])
+            return steer_area[tap][last] + steer[tap][last] * (difference - steer_dv[last]);
+        while (steer_dv[upper] < difference) upper++;
+        width = difference - steer_dv[upper - 1];
+        gradient = (steer[tap][upper] - steer[tap][upper - 1]) / (steer_dv[upper] - steer_dv[upper - 1]);
+        return steer_area[tap][upper - 1] + width * (steer[tap][upper - 1] + 0.5 * gradient * width);
     endfunction
 
     // tap current against ix follows a power law between the table's points
@@ -241,6 +262,7 @@ module fumsine_model #(
     real gate_mid [2][TAPS];
     real gate_span [2][TAPS];
     real gate_charge [2][TAPS];
+    localparam real RAMP_ENDS [2] = '{-0.5, 0.5};
 
     function automatic real gate_at(input int side, input int tap, input real at);
         real fraction = (at - gate_mid[side][tap]) / gate_span[side][tap] + 0.5;
@@ -249,11 +271,44 @@ module fumsine_model #(
         return gate_from[side][tap] + (gate_to[side][tap] - gate_from[side][tap]) * fraction;
     endfunction
 
-    // feedthrough charge spread evenly over the ramp, in amperes
-    function automatic real feedthrough_at(input int side, input int tap, input real at);
-        real fraction = (at - gate_mid[side][tap]) / gate_span[side][tap] + 0.5;
-        if (fraction <= 0.0 || fraction >= 1.0) return 0.0;
-        return gate_charge[side][tap] / (gate_span[side][tap] * 1e-12);
+    // mean share of a tap steered to outp from one time to another
+    // The share is integrated exactly between the ramps' corners, where the
+    // gate difference is linear in time. Sampling it on a fixed grid made
+    // the harmonics follow the edges' phase to that grid.
+    function automatic real steer_mean(input int tap, input real from, input real to);
+        real corners [$];
+        real mean = 0.0;
+        corners.push_back(from);
+        corners.push_back(to);
+        for (int side = 0; side < 2; side++)
+            foreach (RAMP_ENDS[end_index]) begin
+                real at = gate_mid[side][tap] + RAMP_ENDS[end_index] * gate_span[side][tap];
+                if (at > from && at < to) corners.push_back(at);
+            end
+        corners.sort();
+        for (int index = 1; index < corners.size(); index++) begin
+            real width = corners[index] - corners[index - 1];
+            real start = gate_at(0, tap, corners[index - 1]) - gate_at(1, tap, corners[index - 1]);
+            real stop = gate_at(0, tap, corners[index]) - gate_at(1, tap, corners[index]);
+            if (width <= 0.0) continue;
+            // a flat stretch takes the table's value, not a difference over zero
+            if (stop - start > -1e-9 && stop - start < 1e-9)
+                mean += width * steer_at(tap, 0.5 * (start + stop));
+            else
+                mean += width * (steer_integral(tap, stop) - steer_integral(tap, start)) / (stop - start);
+        end
+        return mean / (to - from);
+    endfunction
+
+    // feedthrough charge spread evenly over the ramp, as its mean current
+    // from one time to another, from the ramp's exact overlap with the step
+    function automatic real feedthrough_mean(input int side, input int tap, input real from, input real to);
+        real first = gate_mid[side][tap] - 0.5 * gate_span[side][tap];
+        real last = gate_mid[side][tap] + 0.5 * gate_span[side][tap];
+        if (first < from) first = from;
+        if (last > to) last = to;
+        if (last <= first) return 0.0;
+        return gate_charge[side][tap] * (last - first) / gate_span[side][tap] / ((to - from) * 1e-12);
     endfunction
 
     task automatic move_gate(input int side, input int tap, input logic high, input real clock_edge);
@@ -342,23 +397,15 @@ module fumsine_model #(
         real capacitance [2];
         real carried [2];
 
-        for (int tap = 0; tap < TAPS; tap++) begin
-            tap_full[tap] = tap_at(tap, ix);
-            share[tap] = 0.0;
-        end
-
         mean[0] = 0.0;
         mean[1] = 0.0;
-        for (int sub = 0; sub < SUBSTEPS; sub++) begin
-            real at = start + STEP * (sub + 0.5) / SUBSTEPS;
-            for (int tap = 0; tap < TAPS; tap++) begin
-                real to_p = steer_at(tap, gate_at(0, tap, at) - gate_at(1, tap, at));
-                share[tap] += to_p / SUBSTEPS;
-                mean[0] += (tap_full[tap] * (1.0 + tap_slope[tap] * (level[0] - tap_v0)) * to_p
-                            - feedthrough_at(0, tap, at)) / SUBSTEPS;
-                mean[1] += (tap_full[tap] * (1.0 + tap_slope[tap] * (level[1] - tap_v0)) * (1.0 - to_p)
-                            - feedthrough_at(1, tap, at)) / SUBSTEPS;
-            end
+        for (int tap = 0; tap < TAPS; tap++) begin
+            tap_full[tap] = tap_at(tap, ix);
+            share[tap] = steer_mean(tap, start, start + STEP);
+            mean[0] += tap_full[tap] * (1.0 + tap_slope[tap] * (level[0] - tap_v0)) * share[tap]
+                       - feedthrough_mean(0, tap, start, start + STEP);
+            mean[1] += tap_full[tap] * (1.0 + tap_slope[tap] * (level[1] - tap_v0)) * (1.0 - share[tap])
+                       - feedthrough_mean(1, tap, start, start + STEP);
         end
 
         for (int side = 0; side < 2; side++) begin
