@@ -134,7 +134,12 @@ von outn 0 {tap_v0}
 set num_threads=1
 save i(vop) i(von) i(vpin)
 let stop = 8 * slot
-tran 1p $&stop 0 20p
+
+* The model's H5 is the part of these charges that is not proportional to
+* the tap weights, so a few percent here moves it by decibels. With a 5 ps
+* step limit the charges lie within 0.6 % of a 2 ps run and the model's
+* spurs within 0.1 dB, where 20 ps read up to 3.7 % low.
+tran 1p $&stop 0 5p
 let iref_ua = i(vpin)[0] * 1e6
 print iref_ua
 
