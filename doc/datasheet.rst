@@ -212,8 +212,8 @@ apply:
 
 - en must be low while vdda and vccd come up. With en high from
   power-up the logic's registers come up unknown and stay so; a falling en
-  clears them (the logic bench's reset test starts with en high and 12 of
-  the 13 outputs unknown, and none is unknown after the first falling en).
+  clears them (the logic bench's reset test starts with en high and 13 of
+  the 14 outputs unknown, and none is unknown after the first falling en).
 - en may rise no sooner than the wake-up time, 5 us, after vdda, vccd and
   iref are valid.
 - en must be low before iref is removed. iref removed while en is high

@@ -565,6 +565,44 @@ Model stopped as the fifth mode started
    along its end segments. The fundamental tone at tt was unchanged to the
    last digit.
 
+Model harmonics followed the edges' place on the sample grid
+   After the scrambler the model's H5 at 20 MHz read -76.38 dBc against
+   -70.78 dBc from the transistors (model bench at tt, commit f45b41d),
+   although the transistors' H5 had not moved. The model sampled each
+   tap's steering and gate feedthrough five times in a 25 ps step, so an
+   edge's charge was counted in whole samples of a 50 to 95 ps ramp and
+   came out up to about 10 % wrong, by an amount set by where the edge
+   fell on the 5 ps grid. That error does not follow the tap weights, so
+   it does not cancel, and H5 is almost all feedthrough (-98.6 dBc with the
+   charges set to zero). Shifting every edge alike, which must change
+   nothing, swung the model's H5 from -70.97 to -77.88 dBc with a period
+   of 5 ps. The model now integrates each tap's steering exactly between
+   the ramp's corners and takes each ramp's charge by its overlap with the
+   step. A common shift then moves nothing, and the model agrees with 250
+   samples a step within 0.03 dB. The earlier agreement of H5 within
+   1.70 dB owed something to the grid as well, and the 10 ps step limit of
+   the edges bench, kept because 20 ps moved H3 and H5 by 2.2 and 5 dB,
+   was most likely set by the same effect.
+
+Charge bench step limit
+   At a 20 ps step limit the charge bench read the fixed-level charges up
+   to 3.7 % low (taps 3 and 4), which moved the model's H5 by 0.3 dB and
+   its H3 by 0.4 dB. At 5 ps they lie within 0.6 % of a 2 ps run, and the
+   bench takes about 30 s more. With both changes the model bench at tt
+   read H2, H3 and H5 within 0.23, 0.27 and 2.28 dB of the transistors
+   (signoff sim outside CI, commit 86d2447).
+
+Base charge with the tail current on
+   The 2.28 dB left in H5 needs only a 2 to 3 % error in the part of the
+   charges that does not follow the tap weights. A charge run with ix at
+   the array table's middle point (27.2 uA), less the tap currents steered
+   into each 2 ns window by the model's own steering table, read 17 to
+   28 % below the charges with ix off, and put the model's H5 within
+   1.73 dB. It was not kept: on outn the result is the small difference of
+   two charges near 0.28 pC, which needs the static currents to about
+   0.1 %, it rests on the model's own steering, and its ix is not the held
+   code's.
+
 Simulation
 ----------
 

@@ -307,7 +307,7 @@ that later work mends say plainly that nothing covers them yet.
        state, which brings every other state into the sequence within 13
        clocks.
      - The logic bench's reset test, with a run from power-up with en
-       high (12 of 13 outputs unknown before the falling en, none after;
+       high (13 of 14 outputs unknown before the falling en, none after;
        row logic_reset) and a run through a model of the clock gate;
        drive_recovery (three drives started outside the sequence with run
        high, row drive_recovery at ss_cold); tests/johnson_correction.tcl
