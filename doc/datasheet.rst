@@ -501,8 +501,12 @@ Real-number model
 model/fumsine_model.sv has the ports of the top level and contains the
 calibration logic (rtl/fumsine_cal.sv) itself. Each output side is one node,
 C dv/dt = i_load(v) - sum of the tap currents steered to it + the
-feedthrough current, solved on a 25 ps grid. Its values come from block
-benches at the same corner (benches/model), run by the model bench:
+feedthrough current, solved on a 25 ps grid. Within each step the tap's
+steering is integrated exactly between the corners of its gate ramps, and
+each ramp's feedthrough charge is taken by its overlap with the step. The
+mode input selects the drive's phase routing, as the scrambler does once
+run rises. Its values come from block benches at the same corner
+(benches/model), run by the model bench:
 
 .. list-table::
    :header-rows: 1
