@@ -183,9 +183,9 @@ draws only leakage, and with en low nothing of it is clocked.
      - Leaving it
    * - off
      - iref removed, en low
-     - 0.14 uA at ff_hot with clk stopped, 3.10 uA with clk at
+     - 0.15 uA at ff_hot with clk stopped, 3.11 uA with clk at
        320 MHz (standby bench); the logic's leakage adds an estimated
-       1.13 uA at ff and 100 C (0.0004 uA at tt)
+       1.17 uA at ff and 100 C (0.0005 uA at tt)
      - iref applied; en may rise after the wake-up time
    * - idle
      - iref present, en low
@@ -194,11 +194,12 @@ draws only leakage, and with en low nothing of it is clocked.
      - en rises; calibration starts at the first clock
    * - running
      - en high
-     - 0.702 mA at tt with the 20 MHz tone (sine20), plus the logic's
-       estimated 0.28 mA
+     - 0.713 mA at tt with the 20 MHz tone (sine20), 0.713 mA with the
+       100 MHz tone of the fifth mode (bandpass), plus the logic's
+       estimated 0.29 mA
      - en falls; the logic resets at once
 
-The off and idle figures come from the CI run of commit 740ade5 (schematic
+The off and idle figures come from the CI run of commit a7dda44 (schematic
 with the extracted array). The logic's leakage is the routed logic's total
 leakage in OpenSTA's power report with no activity, read from the kit's
 tt_025C_1v80 and ff_100C_1v95 Liberty (flow bench, same run); that corner
@@ -286,9 +287,10 @@ fundamental mode's code. In the fifth routing the counter's reset state
 would put taps 3 and 4 on outp during the search, and the search would
 saturate. The pass gates are static while run is high and add about
 20 ps between the flops and the tap latches, which open half a clock
-after the counter launches. The tap inputs settle @MARGIN@ ns before the
-latch opens at ss_cold and 320 MHz (drive bench, drive_latch_margin),
-which is why the counter uses dfrbp_2.
+after the counter launches. The counter uses dfrbp_2, because a dfrbp_1
+behind the pass gates left the last tap input settling only 0.004 ns
+before the latch opened at ss_cold and 320 MHz; with dfrbp_2 it settles
+0.234 ns before (drive bench, drive_latch_margin, at least 0.2 ns).
 
 The tone has one fifth of the fundamental mode's amplitude before the
 output pole, which then takes it down by a factor that follows the pole
@@ -306,13 +308,47 @@ cancel; the full SFDR, with the images, is given beside it.
      - tt
      - ss_cold
      - ff_hot
-@BANDPASS_TABLE@
+   * - Held code (sine20's code)
+     - 26 (26)
+     - 14 (14)
+     - 42 (42)
+   * - sat
+     - low
+     - low
+     - low
+   * - Tone at 100 MHz
+     - 54.2 mVpp
+     - 51.2 mVpp
+     - 57.6 mVpp
+   * - In-band spur level (multiple)
+     - 51.0 dBc (1st)
+     - 49.8 dBc (1st)
+     - 49.3 dBc (1st)
+   * - Full SFDR, set by the 11th multiple
+     - 11.6 dB
+     - 11.9 dB
+     - 11.3 dB
+   * - Image at the 11th multiple (220 MHz)
+     - -11.6 dBc
+     - -11.9 dBc
+     - -11.3 dBc
+   * - Image at the 21st multiple (420 MHz)
+     - -22.1 dBc
+     - -22.3 dBc
+     - -21.7 dBc
+   * - Supply current, both supplies
+     - 0.713 mA
+     - 0.649 mA
+     - 0.795 mA
 
-The figures come from the bandpass bench in @BANDPASS_RUN@ (schematic with
+The figures come from the bandpass bench in the CI run of commit a7dda44 (schematic with
 the extracted array): calibration from en at 320 MHz, then the tone over
 the staircase period that ends three periods after done. Rows hold the
 held code within one of sine20's at the same corner, sat low, and the
-in-band spur level at 35 dBc or more at every corner.
+in-band spur level at 35 dBc or more at every corner. The model carries
+the phase routing, and in the same run its in-band spur level at tt was
+50.41 dBc against 50.39 dBc from a transistor tone of the same blocks at
+the same code (model bench, model_bandpass_spur, at most 3 dB).
 
 Two runs outside CI, on the circuit of commit f45b41d at tt (schematic
 with the extracted array), cover the rest. With a 64 MHz clock, a 20 MHz
@@ -358,7 +394,7 @@ steps stay under 1 % over the mismatch run (trim_step_mismatch).
 Characteristics
 ---------------
 
-Every row below comes from the CI run of commit 740ade5 on a clean clone
+Every row below comes from the CI run of commit a7dda44 on a clean clone
 (doc/plots/rows.tcl made the table from its sign-off tables). Corners: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff,
 1.98 V, 85 C, low R and C), vccd equal to vdda, 1 pF a side, iref from
@@ -402,7 +438,7 @@ The 1e-4 column equals the CI run of commit e3c7a68, on the circuit
 before the drive's 0.18 um pfets, its sequence correction and the clock
 gate at the clk pin, and the 1e-5 runs are copies of its decks run outside
 CI. The error was not measured again on this circuit, whose 20 MHz SFDR is
-70.37, 63.34 and 69.64 dBc at tt, ss_cold and ff_hot. A 1 ns step limit in place of 200 ps moved the 20 MHz
+69.80, 68.09 and 69.59 dBc at tt, ss_cold and ff_hot. A 1 ns step limit in place of 200 ps moved the 20 MHz
 SFDR at tt by 0.06 dB. The mismatch samples were not run at 1e-5.
 
 Spectra
@@ -432,10 +468,10 @@ so the amplitude before trim is set by the load's resistance and the
 coefficient generator's gain at code 32. The trim bench puts the drop at
 code 32 with 10 uA into the iref pin at 209.9 mV at tt, 231.0 mV at
 ss_cold and 186.1 mV at ff_hot, that is +4.3 %, +14.8 % and -7.6 %
-against the 201.3 mV that gives 400 mV (CI run of commit 740ade5), before
+against the 201.3 mV that gives 400 mV (CI run of commit a7dda44), before
 the tolerance of iref (+-5 %) is added. After trim the 5 MHz fundamental of
 the transistor runs lies at 397.9 to 399.4 mV over the corners (-0.5 % to
--0.1 %) and at 396.7 to 401.0 mV over the mismatch run (-0.8 % to
+-0.1 %) and at 395.6 to 400.7 mV over the mismatch run (-1.1 % to
 +0.2 %). At 20 MHz the output pole (92 MHz) takes the fundamental 2.2 %
 lower at every code (390.8 mV at tt). With 9.5 and 10.5 uA into the pin
 at the corners where each asks most of the trim, the search held codes 50
@@ -528,8 +564,8 @@ run rises. Its values come from block benches at the same corner
 
 At tt the model bench held code 26, as the transistors do in sine20, and
 gave a 20 MHz fundamental of 390.80 mV against 390.77 mV from the
-transistor tone at that code, with an SFDR of 69.27 dBc against
-70.21 dBc (model_agreement, 0.94 dB; the CI run of commit 740ade5). Each
+transistor tone at that code, with an SFDR of 70.11 dBc against
+70.38 dBc (model_agreement, 0.27 dB; the CI run of commit a7dda44). Each
 spur is held on its own:
 
 .. list-table::
@@ -540,29 +576,33 @@ spur is held on its own:
      - Transistors
      - Difference (row, at most 3 dB)
    * - H2
-     - -73.98 dBc
-     - -74.52 dBc
-     - 0.54 dB (model_h2)
+     - -74.54 dBc
+     - -74.77 dBc
+     - 0.23 dB (model_h2)
    * - H3
-     - -71.79 dBc
-     - -70.21 dBc
-     - 1.58 dB (model_h3)
+     - -70.11 dBc
+     - -70.38 dBc
+     - 0.27 dB (model_h3)
    * - H5
-     - -69.27 dBc
-     - -70.97 dBc
-     - 1.70 dB (model_h5)
+     - -73.07 dBc
+     - -70.78 dBc
+     - 2.28 dB (model_h5)
 
 The transistor tone runs gear at reltol 1e-4, within 0.07, 0.17 and
 0.09 dB of 1e-5 at H2, H3 and H5 (measured on the circuit of commit
-e3c7a68, before the drive's 0.18 um pfets and its sequence correction,
-which moved the model's H3 and H5 further from the transistors'). H7 is 3.5 dB apart (-77.9 against
--74.4 dBc in a run outside CI) and no row holds it. A model of the static
+e3c7a68, before the drive's 0.18 um pfets, its sequence correction and
+its scrambler). H7 was 3.5 dB apart (-77.9 against -74.4 dBc in a run
+outside CI, before the model's exact integration within a step) and no
+row holds it. In the fifth mode the model's 3rd, 7th and 9th multiples
+read about -62 dBc against -53 to -57 dBc from the transistors (runs
+outside CI, before that integration), and only the in-band spur level,
+set by the 1st multiple in both, is held. A model of the static
 currents alone read 9 dB high in SFDR; the switch gates' feedthrough
 charge, its slope against the output's level once the tail current flows
 (H3) and the outputs' coupling to the tail nodes, returned through the
 on switches (H2), make up the difference (doc/design_notes.rst, Model).
-One calibration and tone take 0.13 s of CPU in the model against about
-500 s in the transistors.
+One calibration and tone take about 0.3 s of CPU in the model against
+about 600 s in the transistors.
 
 With each corner's own block values, the model gave these tones
 (make model-mc, commit af7a540, before the model took the charge slope
@@ -603,8 +643,8 @@ Area
 ----
 
 The drawn array is 83.2 by 162.4 um (13 522 um², fumsine_array.toml).
-The routed calibration logic is 1717 um² of cells in a 70.0 by 70.0 um
-block (flow bench, the CI run of commit 740ade5). The drive, bias, loads
+The routed calibration logic is 1792 um² of cells in a 70.0 by 70.0 um
+block (flow bench, the CI run of commit a7dda44). The drive, bias, loads
 and comparator are not drawn. The sum of their device footprints,
 (W + 1 um) by (L + 1 um) a device, and of their kit cells is 12 400 um²,
 and scaled by the array's own ratio of drawn area to footprint (5.3) it
@@ -629,23 +669,23 @@ Supply current
      - ff_hot
      - Unit
    * - Every transistor of the IP but the logic's flops, 20 MHz tone, vdda and vccd
-     - sine20, the CI run of commit 740ade5
-     - 0.702
-     - 0.638
-     - 0.781
+     - sine20, the CI run of commit a7dda44
+     - 0.713
+     - 0.649
+     - 0.795
      - mA
    * - Routed calibration logic at 320 MHz, tt Liberty, activity of one calibration
-     - flow bench, the CI run of commit 740ade5
-     - 0.28
+     - flow bench, the CI run of commit a7dda44
+     - 0.29
      -
      -
      - mA (estimate)
 
 The transistor runs co-simulate the calibration logic from its RTL, so
 its flops draw nothing there; its kit input and output buffers do. The
-flow's power report for the routed logic gives 503 uW at 1.8 V, 47 % of
+flow's power report for the routed logic gives 518 uW at 1.8 V, 47 % of
 it in the clock tree, with the switching activity of one calibration from
 a gate-level run of the routed netlist. After done the prescaler stops but
 the clock still reaches every clk flop, so the logic's share during the
-tone is at most that figure, and the IP draws at most about 0.98 mA at tt
+tone is at most that figure, and the IP draws at most about 1.0 mA at tt
 at 20 MHz. The currents while disabled are in Power states and start-up.

@@ -1219,6 +1219,21 @@ Whole-circuit CPU against the limit
    cal_iref_low (465 s in the run of e3c7a68; 807 s for startup) and the
    recovery and standby benches take 88 and 40 s.
 
+   The CI run of commit a7dda44, with the fifth-harmonic mode, took 361
+   core-minutes and 3692 s. The bandpass bench's three calibrations took
+   2281 s, the drive bench 3795 s in 11 runs against 2258 s (its fifth-mode
+   run at 320 MHz about 83 s a run, and the scrambler's devices and the
+   dfrbp_2 flops about 20 s more in the fundamental run), and the model
+   bench 1178 s against 832 s. Looked at and not taken: reading the drive
+   bench's fifth-mode timing from the first output period, which saves
+   about 33 s a run, moved its duty error at tt from 0.014 to 0.064 ps,
+   against 0.03 ps between step limits; two periods of the model bench's
+   fifth-mode transistor tone in place of three save 16 of its 58 clocks
+   but read the in-band spur level at 50.85 against 50.70 dBc, while it
+   moved by 0.01 dB from reltol 1e-4 to 1e-5; and leaving the fifth-mode
+   run out of the drive bench's mismatch samples would leave
+   drive_duty_mismatch without the fifth mode.
+
 A comparison in control text redirected the output
    The bandpass bench first set its sat flag with `let sat_high = sat_level
    > 0.5`, which ngspice reads as a redirection to a file named 0.5, so

@@ -14,6 +14,11 @@ A&M University, 2020, Sections 3.3.3 and 3.4): a closed-loop stage on the
 reduced integer matrix and one open-loop stage whose unit outputs are the
 tap tails. At enable a successive-approximation loop trims the master bias
 until the full-scale drop across a load equals a supply-referred reference.
+With the mode pin high at enable, a phase scrambler in the drive routes
+the same tap currents to other phases, two of them inverted, and the
+output is the staircase's fifth harmonic at 5 fclk/16, 5 to 100 MHz, with
+a fifth of the amplitude before the output pole (Section 3.3.5 of the
+dissertation).
 
 ```
             iref             vref (vdda - 201.3 mV)
@@ -39,12 +44,11 @@ until the full-scale drop across a load equals a supply-referred reference.
 
 ## Results
 
-All figures below come from the CI run of commit 740ade5 on a clean clone
+All figures below come from the CI run of commit a7dda44 on a clean clone
 (`.ci/run` with an empty HOME and shared/ beside it, 2026-12-21), which
-exited 0. The CI run of commit 740cac4, which changes only documents and
-signoff/pending, exited 0 with the same verdicts and the same figures in
-every sign-off table. fumsine.toml ended SIGNOFF PASS, with every row met and its three
-planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
+exited 0; the commits after it change only documents, plots and
+signoff/pending. fumsine.toml ended SIGNOFF PASS, with every row met and
+its four planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
 fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows, listed in
 signoff/pending as out of reach with their best figures.
 
@@ -69,27 +73,27 @@ a transistor tone of the same blocks. The logic rows come from RTL
 |---|---|---|---|---|
 | Calibrated 20 MHz tone, typical (function_typ) | 360 to 440 mV | 390.8 mV | tt | schematic, extracted array |
 | Calibrated 20 MHz tone, every corner (function) | 360 to 440 mV | 388.6 mV | ss_cold | schematic, extracted array |
-| SFDR through H13 at 20 MHz | at least 40 dBc | 63.34 dBc (H4) | ss_cold | schematic, extracted array |
-| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 54.81 dBc (H3) | tt sample 8 | schematic, extracted array |
-| SFDR through H13 at 5 MHz, typical (sine5, calibrated at 80 MHz) | at least 48 dBc | 75.10 dBc | tt | schematic, extracted array |
+| SFDR through H13 at 20 MHz | at least 40 dBc | 68.09 dBc (H2) | ss_cold | schematic, extracted array |
+| SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 58.86 dBc (H3) | tt sample 7 | schematic, extracted array |
+| SFDR through H13 at 5 MHz, typical (sine5, calibrated at 80 MHz) | at least 48 dBc | 75.39 dBc | tt | schematic, extracted array |
 | Fundamental at 5 MHz after calibration | 384 to 416 mV | 397.9 mV | ff_hot | schematic, extracted array |
-| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 396.7 mV | tt sample 5 | schematic, extracted array |
+| Fundamental at 5 MHz, mismatch | 384 to 416 mV | 395.6 mV | tt sample 2 | schematic, extracted array |
 | Enable to done at the 20 MHz setting | at most 2 us | 1.206 us | ss_cold | schematic, extracted array |
-| Flatness from 1 to 20 MHz | at most 1 dB | 0.246 dB | ss_cold | schematic, extracted array |
-| Supply current at 1.8 V, 20 MHz (without the logic's flops, see below) | at most 3 mA | 0.702 mA | tt | schematic, extracted array |
-| Model SFDR against the transistors (model_agreement) | at most 3 dB | 0.94 dB (model 69.27 dBc, transistors 70.21 dBc, both at code 26) | tt | model from block benches on the schematic with the extracted array; transistor tone on the same |
+| Flatness from 1 to 20 MHz | at most 1 dB | 0.247 dB | ss_cold | schematic, extracted array |
+| Supply current at 1.8 V, 20 MHz (without the logic's flops, see below) | at most 3 mA | 0.713 mA | tt | schematic, extracted array |
+| Model SFDR against the transistors (model_agreement) | at most 3 dB | 0.27 dB (model 70.11 dBc, transistors 70.38 dBc, both at code 26) | tt | model from block benches on the schematic with the extracted array; transistor tone on the same |
 | Trim span each side of mid-code | at least 20 % | 22.72 % | ss_cold | schematic, extracted array |
 | Largest trim step | at most 1 % | 0.970 % | tt | schematic, extracted array |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.23 mV | tt | schematic |
 | Coefficient generator overshoot | at most 5 % | 0.0066 % | ff_hot | schematic, extracted array |
 | Logic bench around the model (logic_bench) | no failure | 0 failures | tt values | RTL in Verilator, model with model/params_tt.txt |
 | Unknown outputs after reset (logic_reset) | none | 0 | | RTL in Icarus |
-| Setup slack, slow and fast Liberty, 5 % derate (logic_setup_slack) | at least 0 ns | 0.028 ns | slow | routed logic, stock flow |
-| Hold slack, slow and fast Liberty, 5 % derate (logic_hold_slack) | at least 0 ns | 0.119 ns | fast | routed logic, stock flow |
+| Setup slack, slow and fast Liberty, 5 % derate (logic_setup_slack) | at least 0 ns | 0.123 ns | slow | routed logic, stock flow |
+| Hold slack, slow and fast Liberty, 5 % derate (logic_hold_slack) | at least 0 ns | 0.126 ns | fast | routed logic, stock flow |
 | Routing and DRC violations (logic_route) | none | 0 | | routed logic, stock flow |
-| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.79 dBc | ff_hot | schematic, extracted array |
+| SFDR at 5 MHz, worst corner (stretch) | at least 50 dBc | 73.74 dBc | ff_hot | schematic, extracted array |
 | Calibrated amplitude within 1.5 % (stretch) | 394 to 406 mV | 397.9 mV | ff_hot | schematic, extracted array |
-| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 396.7 mV | tt sample 5 | schematic, extracted array |
+| Calibrated amplitude within 1.5 %, mismatch (stretch) | 394 to 406 mV | 395.6 mV | tt sample 2 | schematic, extracted array |
 
 The numerical error of the SFDR figures was measured on the circuit of
 commit 206c08c, before the drive's longer pfets, its sequence correction
@@ -100,36 +104,38 @@ at ss_cold and 0.12 dB at ff_hot, and at 5 MHz 0.02, 0.61 and 0.03 dB
 measured again on this circuit. The 1 ns step limit of sine20 moved its
 20 MHz SFDR at tt by 0.06 dB against 200 ps.
 
-The 20 MHz SFDR fell from 70.89 to 63.34 dBc at ss_cold, where H4 and H2
-now lead at -63.3 and -65.2 dBc, and from 61.63 to 54.81 dBc over the
-mismatch samples, against the CI run of commit e3c7a68, after the drive's
-pfets went to 0.18 um and its counter gained the correction gate, and the
-clk pin its clock gate (doc/design_notes.rst, SFDR after the standby
-changes). Both stay well above the 40 dBc limit.
+With the counter on dfrbp_2 flops behind the scrambler's pass gates, the
+20 MHz SFDR rose from 63.34 to 68.09 dBc at ss_cold, where H2 now leads
+at -69.8 dBc, and the mismatch worst from 54.81 to 58.86 dBc, against the
+CI run of commit 740ade5; at tt it moved from 70.37 to 69.80 dBc.
 
 The supply current covers every transistor of the IP except the
 calibration logic's flops: the logic is co-simulated from its RTL under
 d_cosim and draws nothing in the run; its kit input and output buffers do.
-The flow bench of the same CI run estimates the routed logic at 503 uW at
-tt and 320 MHz (0.28 mA at 1.8 V, 47 % of it the clock tree), from the
+The flow bench of the same CI run estimates the routed logic at 518 uW at
+tt and 320 MHz (0.29 mA at 1.8 V, 47 % of it the clock tree), from the
 switching activity of one calibration in a gate-level run of the routed
-netlist, so the IP draws at most about 0.98 mA at tt at 20 MHz.
+netlist, so the IP draws at most about 1.0 mA at tt at 20 MHz.
 
 The project's own rows in signoff/fumsine.toml hold the blocks to their
 budgets, and all were met in the same run. The model's H2, H3 and H5 at
-20 MHz lay within 0.54, 1.58 and 1.70 dB of the transistor tone's
+20 MHz lay within 0.23, 0.27 and 2.28 dB of the transistor tone's
 (model_h2, model_h3, model_h5, at most 3 dB; the transistor tone runs
-gear at reltol 1e-4), and its own SFDR was 69.27 dBc (model_sfdr, at
+gear at reltol 1e-4), and its own SFDR was 70.11 dBc (model_sfdr, at
 least 60). sine5, calibrating at its own 80 MHz clock, held code 26 and
 399.4 mV (sine5_amplitude). Calibration with 10.5 uA into the iref pin at
 ss_cold held code 8 and 387.2 mV. The trim step stayed at or under
 0.984 % over 8 mismatch samples. With outn loaded as in the whole circuit,
-the coefficient generator settled to 0.1 LSB within 200 ns of enable
-(158 to 200 ns) and 105 ns of a 32 LSB trim step, and the drop at each
+the coefficient generator settled to 0.1 LSB within 201 ns of enable
+(158 to 201 ns) and 105 ns of a 32 LSB trim step, and the drop at each
 opening of the sampling switches during a search lay within 0.038 LSB of
 its code's settled drop (cg_settle_strobe, at most 0.1 LSB). The drive
-kept a duty error of 3.98 ps or less over mismatch and its tap edges
-within 2.1 ps of the grid, and drew at most 239 uA from vccd; the
+kept a duty error of 4.57 ps or less over mismatch and its tap edges
+within 1.73 ps of the grid in both modes, and drew at most 252 uA from
+vccd; with the scrambler's pass gates the last tap input settled
+0.234 ns before the tap latch opened at ss_cold and 320 MHz
+(drive_latch_margin, at least 0.2 ns), and the scrambler bench found the
+fifth mode's routing of the sequence with no error (scrambler_sequence); the
 comparator's offset without mismatch stayed within 0.13 mV and it decided
 within 1.94 ns. Every bench that takes iref prints the pin current:
 9.9999 to 10.0004 uA, 9.5005 uA and 10.4998 uA.
@@ -142,16 +148,34 @@ value 4.21 us after they were valid (wake_up, at most 10 us). With en at
 the datasheet's wake-up time of 5 us the search held code 50, the code of
 a calibration from a settled bias (startup_code, 49 to 51), and a
 392.1 mV tone (iref_low_code and iref_low_function now read this run).
-With iref removed, en low and the clock stopped the IP drew 0.140 uA at
-ff_hot (standby_current, at most 1 uA), 3.10 uA with the clock running at
+With iref removed, en low and the clock stopped the IP drew 0.148 uA at
+ff_hot (standby_current, at most 1 uA), 3.11 uA with the clock running at
 320 MHz, where only the clock gate at the pin switches; the routed
-logic's leakage adds an estimated 1.13 uA at ff_100C_1v95 (flow bench).
-Idle, with iref and en low, it drew 194.7 uA, and 197.7 uA with the clock
+logic's leakage adds an estimated 1.17 uA at ff_100C_1v95 (flow bench).
+Idle, with iref and en low, it drew 194.8 uA, and 197.7 uA with the clock
 running. A drive started outside the Johnson sequence with run high
 returned to it within 13 clocks (drive_recovery at ss_cold, at most 16),
-and the logic's reset test started with en high from power-up, 12 of 13
+and the logic's reset test started with en high from power-up, 13 of 14
 outputs unknown, and none unknown after the first falling en
 (logic_reset).
+
+Fifth-harmonic mode (doc/datasheet.rst, Fifth-harmonic mode), same run:
+the bandpass bench calibrates the whole circuit with mode high from en at
+320 MHz and reads the 100 MHz tone over one staircase period. The search
+held codes 26, 14 and 42 at tt, ss_cold and ff_hot, the codes of sine20
+(bandpass_code rows, within one), with sat low (bandpass_sat). The tone
+was 54.2, 51.2 and 57.6 mVpp, its in-band spur level (multiples 1 to 13
+of fclk/16 but the 5th and the 11th) 51.0, 49.8 and 49.3 dBc, set by the
+1st multiple at every corner (bandpass_spur, at least 35 dBc), and the
+full SFDR 11.6, 11.9 and 11.3 dB, set by the uncancelled image at the 11th
+multiple; the image at the 21st lay at -21.7 to -22.3 dBc. The supply
+current was 0.713 mA at tt. The model's in-band spur level was within
+0.02 dB of a transistor tone's at tt (50.41 against 50.39 dBc,
+model_bandpass_spur, at most 3 dB). Outside CI (commit f45b41d, tt), a
+64 MHz clock gave a 20 MHz tone of 78.3 mVpp with an in-band spur level of
+54.7 dBc, and over 8 mismatch samples at 320 MHz the in-band spur level
+lay from 29.4 to 36.6 dBc, below 35 dBc in 3 samples; no row holds the
+mode over mismatch.
 
 The drawn array (fumsine_array.toml, extracted layout, same CI run): DRC
 clean in the kit's KLayout deck and in Magic, LVS matched, the planted
@@ -174,10 +198,10 @@ the model's charge slope and tail coupling, the true iref source and the
 re-centred bias, and has not been repeated.
 
 The calibration logic through the stock flow (flow bench, same CI run):
-1717 um² of cells in a 70.0 by 70.0 um block, setup slack 0.028 ns at the
-slow corner and 1.815 ns at the fast one, hold slack 0.227 ns and 0.119 ns,
+1792 um² of cells in a 70.0 by 70.0 um block, setup slack 0.123 ns at the
+slow corner and 1.816 ns at the fast one, hold slack 0.243 ns and 0.126 ns,
 no DRC marker and no antenna violation; its estimate of the logic's power
-is 503 uW at tt and 320 MHz.
+is 518 uW at tt and 320 MHz.
 
 Crossed corners (fumsine_crossings.toml in the same CI run, schematic,
 11 crossings of process, supply, temperature and the res and cap
@@ -192,30 +216,31 @@ against the need).
 
 ### CPU
 
-`make test` took 2811 s of wall time and 17 025 s of CPU (283
-core-minutes) in the CI run of commit 740ade5, on an 8-core machine with
+`make test` took 3692 s of wall time and 21 713 s of CPU (361
+core-minutes) in the CI run of commit a7dda44, on an 8-core machine with
 the sign-off runs in parallel and nothing else running, against a limit of
-200 core-minutes and an aim of 30 minutes. The CI run of commit 740cac4,
-the same decks, took 2543 s and 15 388 s (256 core-minutes; sine20 7983 s,
-the drive 1957 s, startup 698 s). The limit is not met, and
-signoff/pending lists ci_cpu. The ngspice runs took 270.4 core-minutes:
-sine20 8686 s in 11 runs, the drive 2258 s in 11, the model's block
-benches and transistor tone 832 s in 14, startup 807 s in 1, sine5 797 s
-in 1, cal_iref_high 759 s in 1, the trim 750 s in 25, the comparator
-627 s in 33, array_tone 247 s in 3, cg_step 185 s in 3, need 151 s in 11,
-drive_recovery 88 s in 1 and standby 40 s in 1. The rest is the stock
-flow of the logic, the Verilator builds, the extraction and the planted
-faults.
+200 core-minutes and an aim of 30 minutes. The limit is not met, and
+signoff/pending lists ci_cpu. The ngspice runs took 349.7 core-minutes:
+sine20 9407 s in 11 runs, the drive 3795 s in 11, bandpass 2281 s in 3,
+the model's block benches and transistor tones 1178 s in 14, startup
+789 s in 1, sine5 780 s in 1, cal_iref_high 778 s in 1, the trim 715 s in
+25, the comparator 510 s in 33, array_tone 256 s in 3, need 186 s in 11,
+cg_step 133 s in 3, drive_recovery 93 s in 1, scrambler 41 s in 2 and
+standby 41 s in 1. The rest is the stock flow of the logic, the Verilator
+builds, the extraction and the planted faults.
 
-The CI runs of commits e3c7a68 and e09533a, the same decks, had taken 199
-and 207 core-minutes. The whole-circuit runs grew by about half: a
-calibration at tt alone (sine20 stopped at 1.25 us, outside CI, one run
-each) took 396 s of analysis on the circuit of commit 9133b3f, 456 s with
-the drive's longer pfets, its correction gate and the comparator's longer
-pfets, and 567 s with the clock gate at the clk pin as well. The startup
-bench replaced cal_iref_low, which had taken 465 s, so the new benches
-themselves add about 470 s (doc/design_notes.rst, Whole-circuit CPU
-against the limit).
+Against the CI run of commit 740ade5 (283 core-minutes; 256 in that of
+commit 740cac4, the same decks) the fifth-harmonic mode added the
+bandpass bench's three calibrations (2281 s), the drive bench's fifth-mode
+run at 320 MHz and the scrambler's devices and dfrbp_2 flops (3795 s
+against 2258 s), and the model bench's fifth-mode tones (1178 s against
+832 s). The whole-circuit runs had already grown by about half from the
+power-state changes: a calibration at tt alone (sine20 stopped at
+1.25 us, outside CI, one run each) took 396 s of analysis on the circuit
+of commit 9133b3f, 456 s with the drive's longer pfets, its correction
+gate and the comparator's longer pfets, and 567 s with the clock gate at
+the clk pin as well (doc/design_notes.rst, Whole-circuit CPU against the
+limit).
 
 ## Running
 
