@@ -147,6 +147,9 @@ Timing
    * - Event
      - Clocks of clk
      - At 320 MHz
+   * - en rising to mode taken (mode steady from before en)
+     - 1
+     - 3.1 ns
    * - en rising to the first step edge
      - 2 + 16
      - 56 ns
