@@ -1220,7 +1220,8 @@ Whole-circuit CPU against the limit
    recovery and standby benches take 88 and 40 s.
 
    The CI run of commit a7dda44, with the fifth-harmonic mode, took 361
-   core-minutes and 3692 s. The bandpass bench's three calibrations took
+   core-minutes and 3692 s, and that of commit 0982170, the same decks,
+   341 core-minutes and 3482 s. The bandpass bench's three calibrations took
    2281 s, the drive bench 3795 s in 11 runs against 2258 s (its fifth-mode
    run at 320 MHz about 83 s a run, and the scrambler's devices and the
    dfrbp_2 flops about 20 s more in the fundamental run), and the model

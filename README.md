@@ -47,7 +47,9 @@ dissertation).
 All figures below come from the CI run of commit a7dda44 on a clean clone
 (`.ci/run` with an empty HOME and shared/ beside it, 2026-12-21), which
 exited 0; the commits after it change only documents, plots and
-signoff/pending. fumsine.toml ended SIGNOFF PASS, with every row met and
+signoff/pending. The CI run of commit 0982170, one of those, exited 0
+with the same verdicts and the same figures in every sign-off table.
+fumsine.toml ended SIGNOFF PASS, with every row met and
 its four planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
 fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows, listed in
 signoff/pending as out of reach with their best figures.
@@ -228,6 +230,9 @@ the model's block benches and transistor tones 1178 s in 14, startup
 cg_step 133 s in 3, drive_recovery 93 s in 1, scrambler 41 s in 2 and
 standby 41 s in 1. The rest is the stock flow of the logic, the Verilator
 builds, the extraction and the planted faults.
+
+The CI run of commit 0982170, the same decks, took 3482 s and 20 478 s
+(341 core-minutes; sine20 8794 s, the drive 3660 s, bandpass 2120 s).
 
 Against the CI run of commit 740ade5 (283 core-minutes; 256 in that of
 commit 740cac4, the same decks) the fifth-harmonic mode added the
