@@ -18,8 +18,9 @@ of each block, with the array from its extracted layout), the real-number
 model (model/fumsine_model.sv), or the routed logic from the stock flow.
 The array (coefficient generator and tap switches) is drawn. The drive,
 bias, loads and comparator are simulated from their schematics with
-junction areas and estimated wire loads, and the calibration logic is
-co-simulated from its RTL.
+junction areas and estimated wire loads, except the kit's standard cells
+in them, which run from the kit's SPICE netlists with no junction areas
+or wiring. The calibration logic is co-simulated from its RTL.
 
 Block diagram
 -------------
@@ -104,7 +105,8 @@ Pins
    * - sat
      - output
      - vccd
-     - Held code at 0 or 63 with the last decision asking for more
+     - Held code at 63 with the last decision asking for more, or held
+       code 0 (see Operation)
    * - trim[5:0]
      - output
      - vccd
@@ -135,8 +137,14 @@ differential fundamental is 0.99359 times twice that drop, so a drop of
 
 A falling en resets the logic at once, with or without a clock, and the
 next rising en calibrates again. sat rises with done when the held code is
-at a rail and the search asked to go further, which means that iref or vref
-is out of range.
+at a rail and the last decision asked to go further. At code 63, sat means
+that iref or vref is out of range. The search never tests code 0, so sat
+also rises when the need lies between codes 0 and 1, where code 0 with the
+half-LSB leg is within half an LSB of vref.
+
+The held code suits the temperature at which it was found, and the
+amplitude drifts as the die temperature moves, so en is cycled low and
+high to calibrate again after a change of temperature.
 
 Timing
 ~~~~~~
@@ -187,8 +195,9 @@ draws only leakage, and with en low nothing of it is clocked.
    * - off
      - iref removed, en low
      - 0.15 uA at ff_hot with clk stopped, 3.11 uA with clk at
-       320 MHz (standby bench); the logic's leakage adds an estimated
-       1.17 uA at ff and 100 C (0.0005 uA at tt)
+       320 MHz (standby bench) on the kit's SPICE cells, and the clock
+       gate's extracted cell draws more; the logic's leakage adds an
+       estimated 1.17 uA at ff and 100 C (0.0005 uA at tt)
      - iref applied; en may rise after the wake-up time
    * - idle
      - iref present, en low
@@ -292,8 +301,11 @@ saturate. The pass gates are static while run is high and add about
 20 ps between the flops and the tap latches, which open half a clock
 after the counter launches. The counter uses dfrbp_2, because a dfrbp_1
 behind the pass gates left the last tap input settling only 0.004 ns
-before the latch opened at ss_cold and 320 MHz; with dfrbp_2 it settles
-0.234 ns before (drive bench, drive_latch_margin, at least 0.2 ns).
+before the latch opened at ss_cold and 320 MHz. With dfrbp_2 it settles
+0.234 ns before (drive bench, drive_latch_margin, at least 0.2 ns) on the
+kit's SPICE cells. With the kit's extracted cells the last tap input
+settles after the latch opens at ss_cold and 320 MHz, so one edge of each
+tap is timed by the data there.
 
 The tone has one fifth of the fundamental mode's amplitude before the
 output pole, which then takes it down by a factor that follows the pole
@@ -348,7 +360,9 @@ The figures come from the bandpass bench in the CI run of commit a7dda44 (schema
 the extracted array): calibration from en at 320 MHz, then the tone over
 the staircase period that ends three periods after done. Rows hold the
 held code within one of sine20's at the same corner, sat low, and the
-in-band spur level at 35 dBc or more at every corner. The model carries
+in-band spur level at 35 dBc or more at every corner on the kit's SPICE
+cells. With the kit's extracted cells the in-band spur level at ss_cold
+falls below 35 dBc, from the same tap latch timing. The model carries
 the phase routing, and in the same run its in-band spur level at tt was
 50.41 dBc against 50.39 dBc from a transistor tone of the same blocks at
 the same code (model bench, model_bandpass_spur, at most 3 dB).
@@ -416,6 +430,10 @@ rows of the crossed corners stay unmet after three recorded attempts
 (doc/design_notes.rst, Trim span against the need).
 
 .. include:: datasheet_rows.rst
+
+The ss_cold figure of sfdr_20mhz holds on the kit's SPICE cells. With
+their extracted cells H2 at ss_cold is larger, from the tap latch timing
+(Fifth-harmonic mode).
 
 The SFDR figures carry a numerical error, the difference between CI's
 run at reltol 1e-4 and the same deck at 1e-5 (doc/design_notes.rst,

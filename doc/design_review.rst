@@ -1,19 +1,20 @@
 Design review
 =============
 
-The plan was reviewed before design work from the requirements and the
-plan alone, and a second set of cases came from a later reading of the plan
-and the specification. No circuit was simulated in either review. The first
+The plan was reviewed before design work from the requirements and the plan
+alone, and a second set of cases came from a later reading of the plan and
+the specification. No circuit was simulated in either review. The first
 whole circuit was then reviewed from its netlists, waveforms and spectra
 and from runs of sine20 outside CI, at tt and at crossings of the
-specification's ranges; its findings carry the IDs F1 to F5. F6 came
-from the first run of the logic through the stock flow, and F7 from a
-reading of the model's block benches. V1 to V8 and P1 to P6, at the
-end, come from the review of the finished specification and of the
-changed plan. Each
-finding below was checked against the plan, and the plan or the design was
-fixed. The last column names the test or run that covers the finding, or
-states plainly that nothing covers it yet.
+specification's ranges; its findings carry the IDs F1 to F5. F6 came from
+the first run of the logic through the stock flow, and F7 from a reading of
+the model's block benches. V1 to V8 and P1 to P6 come from the review of
+the finished specification and of the changed plan, and K1, at the end,
+from runs with the kit's layout-extracted cell netlists in place of its
+SPICE ones, which no bench of the project makes. Each finding up to P6 was
+checked against the plan, and the plan or the design was fixed. The last
+column names the test or run that covers the finding, or states plainly
+that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -436,3 +437,10 @@ that later work mends say plainly that nothing covers them yet.
      - The datasheet requires en low before iref is removed.
      - Datasheet, Power states and start-up. No bench removes iref while
        en is high.
+   * - K1
+     - The kit's cells run from SPICE netlists without junctions or
+       wiring. With extracted cells the last tap input settles after the
+       latch opens at ss_cold.
+     - serious
+     - Documents state it. Design unchanged.
+     - Nothing. No bench runs extracted cells.

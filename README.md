@@ -59,8 +59,10 @@ generator and tap switches) from its drawn layout, extracted for
 capacitance by `signoff extract` and with its fingers merged by
 layout/reduce.tcl; the other blocks (drive, bias, loads, comparator,
 calibration interface) are simulated from their schematics with junction
-areas and estimated wire loads. The signoff tool labels such rows "met on
-the schematic", because not every cell is extracted. "Worst" is the worst
+areas and estimated wire loads, except the kit's standard cells in them,
+which run from the kit's SPICE netlists with no junction areas or wiring.
+The signoff tool labels such rows "met on the schematic", because not
+every cell is extracted. "Worst" is the worst
 value over the corners tt, ss_cold and ff_hot, or over the 8 or 30
 fixed-seed mismatch samples at tt where the row has samples. sine20
 calibrates once at 320 MHz and then plays the 20 MHz tone, and after a
@@ -75,7 +77,7 @@ a transistor tone of the same blocks. The logic rows come from RTL
 |---|---|---|---|---|
 | Calibrated 20 MHz tone, typical (function_typ) | 360 to 440 mV | 390.8 mV | tt | schematic, extracted array |
 | Calibrated 20 MHz tone, every corner (function) | 360 to 440 mV | 388.6 mV | ss_cold | schematic, extracted array |
-| SFDR through H13 at 20 MHz | at least 40 dBc | 68.09 dBc (H2) | ss_cold | schematic, extracted array |
+| SFDR through H13 at 20 MHz | at least 40 dBc | 68.09 dBc (H2) on the kit's SPICE cells; H2 is larger on their extracted cells (see below) | ss_cold | schematic, extracted array |
 | SFDR through H13 at 20 MHz, mismatch | at least 40 dBc | 58.86 dBc (H3) | tt sample 7 | schematic, extracted array |
 | SFDR through H13 at 5 MHz, typical (sine5, calibrated at 80 MHz) | at least 48 dBc | 75.39 dBc | tt | schematic, extracted array |
 | Fundamental at 5 MHz after calibration | 384 to 416 mV | 397.9 mV | ff_hot | schematic, extracted array |
@@ -109,7 +111,9 @@ measured again on this circuit. The 1 ns step limit of sine20 moved its
 With the counter on dfrbp_2 flops behind the scrambler's pass gates, the
 20 MHz SFDR rose from 63.34 to 68.09 dBc at ss_cold, where H2 now leads
 at -69.8 dBc, and the mismatch worst from 54.81 to 58.86 dBc, against the
-CI run of commit 740ade5; at tt it moved from 70.37 to 69.80 dBc.
+CI run of commit 740ade5; at tt it moved from 70.37 to 69.80 dBc. The
+ss_cold figure holds on the kit's SPICE cells. With their extracted cells
+H2 at ss_cold is larger, from the tap latch timing (below).
 
 The supply current covers every transistor of the IP except the
 calibration logic's flops: the logic is co-simulated from its RTL under
@@ -120,27 +124,29 @@ switching activity of one calibration in a gate-level run of the routed
 netlist, so the IP draws at most about 1.0 mA at tt at 20 MHz.
 
 The project's own rows in signoff/fumsine.toml hold the blocks to their
-budgets, and all were met in the same run. The model's H2, H3 and H5 at
-20 MHz lay within 0.23, 0.27 and 2.28 dB of the transistor tone's
-(model_h2, model_h3, model_h5, at most 3 dB; the transistor tone runs
-gear at reltol 1e-4), and its own SFDR was 70.11 dBc (model_sfdr, at
-least 60). sine5, calibrating at its own 80 MHz clock, held code 26 and
-399.4 mV (sine5_amplitude). Calibration with 10.5 uA into the iref pin at
-ss_cold held code 8 and 387.2 mV. The trim step stayed at or under
-0.984 % over 8 mismatch samples. With outn loaded as in the whole circuit,
-the coefficient generator settled to 0.1 LSB within 201 ns of enable
-(158 to 201 ns) and 105 ns of a 32 LSB trim step, and the drop at each
-opening of the sampling switches during a search lay within 0.038 LSB of
-its code's settled drop (cg_settle_strobe, at most 0.1 LSB). The drive
-kept a duty error of 4.57 ps or less over mismatch and its tap edges
-within 1.73 ps of the grid in both modes, and drew at most 252 uA from
-vccd; with the scrambler's pass gates the last tap input settled
-0.234 ns before the tap latch opened at ss_cold and 320 MHz
-(drive_latch_margin, at least 0.2 ns), and the scrambler bench found the
-fifth mode's routing of the sequence with no error (scrambler_sequence); the
-comparator's offset without mismatch stayed within 0.13 mV and it decided
-within 1.94 ns. Every bench that takes iref prints the pin current:
-9.9999 to 10.0004 uA, 9.5005 uA and 10.4998 uA.
+budgets, and all were met in the same run. The model's H2, H3 and H5 at 20
+MHz lay within 0.23, 0.27 and 2.28 dB of the transistor tone's (model_h2,
+model_h3, model_h5, at most 3 dB; the transistor tone runs gear at reltol
+1e-4), and its own SFDR was 70.11 dBc (model_sfdr, at least 60). sine5,
+calibrating at its own 80 MHz clock, held code 26 and 399.4 mV
+(sine5_amplitude). Calibration with 10.5 uA into the iref pin at ss_cold
+held code 8 and 387.2 mV. The trim step stayed at or under 0.984 % over 8
+mismatch samples. With outn loaded as in the whole circuit, the coefficient
+generator settled to 0.1 LSB within 201 ns of enable (158 to 201 ns) and
+105 ns of a 32 LSB trim step, and the drop at each opening of the sampling
+switches during a search lay within 0.038 LSB of its code's settled drop
+(cg_settle_strobe, at most 0.1 LSB). The drive kept a duty error of 4.57 ps
+or less over mismatch and its tap edges within 1.73 ps of the grid in both
+modes, and drew at most 252 uA from vccd; with the scrambler's pass gates
+the last tap input settled 0.234 ns before the tap latch opened at ss_cold
+and 320 MHz (drive_latch_margin, at least 0.2 ns) on the kit's SPICE cells.
+With the kit's extracted cells the last tap input settles after the latch
+opens at ss_cold and 320 MHz, so one edge of each tap is timed by the data
+there. The scrambler bench found the fifth mode's routing of the sequence
+with no error (scrambler_sequence). The comparator's offset without
+mismatch stayed within 0.13 mV and it decided within 1.94 ns. Every bench
+that takes iref prints the pin current: 9.9999 to 10.0004 uA, 9.5005 uA and
+10.4998 uA.
 
 Power states (doc/datasheet.rst, Power states and start-up), same run:
 the startup bench ramps vdda, vccd and iref from zero over 1 us with the
@@ -152,7 +158,8 @@ a calibration from a settled bias (startup_code, 49 to 51), and a
 392.1 mV tone (iref_low_code and iref_low_function now read this run).
 With iref removed, en low and the clock stopped the IP drew 0.148 uA at
 ff_hot (standby_current, at most 1 uA), 3.11 uA with the clock running at
-320 MHz, where only the clock gate at the pin switches; the routed
+320 MHz, where only the clock gate at the pin switches, on the kit's SPICE
+cells, and the clock gate's extracted cell draws more. The routed
 logic's leakage adds an estimated 1.17 uA at ff_100C_1v95 (flow bench).
 Idle, with iref and en low, it drew 194.8 uA, and 197.7 uA with the clock
 running. A drive started outside the Johnson sequence with run high
@@ -161,23 +168,25 @@ and the logic's reset test started with en high from power-up, 13 of 14
 outputs unknown, and none unknown after the first falling en
 (logic_reset).
 
-Fifth-harmonic mode (doc/datasheet.rst, Fifth-harmonic mode), same run:
-the bandpass bench calibrates the whole circuit with mode high from en at
-320 MHz and reads the 100 MHz tone over one staircase period. The search
-held codes 26, 14 and 42 at tt, ss_cold and ff_hot, the codes of sine20
-(bandpass_code rows, within one), with sat low (bandpass_sat). The tone
-was 54.2, 51.2 and 57.6 mVpp, its in-band spur level (multiples 1 to 13
-of fclk/16 but the 5th and the 11th) 51.0, 49.8 and 49.3 dBc, set by the
-1st multiple at every corner (bandpass_spur, at least 35 dBc), and the
-full SFDR 11.6, 11.9 and 11.3 dB, set by the uncancelled image at the 11th
-multiple; the image at the 21st lay at -21.7 to -22.3 dBc. The supply
-current was 0.713 mA at tt. The model's in-band spur level was within
-0.02 dB of a transistor tone's at tt (50.41 against 50.39 dBc,
-model_bandpass_spur, at most 3 dB). Outside CI (commit f45b41d, tt), a
-64 MHz clock gave a 20 MHz tone of 78.3 mVpp with an in-band spur level of
-54.7 dBc, and over 8 mismatch samples at 320 MHz the in-band spur level
-lay from 29.4 to 36.6 dBc, below 35 dBc in 3 samples; no row holds the
-mode over mismatch.
+Fifth-harmonic mode (doc/datasheet.rst, Fifth-harmonic mode), same run: the
+bandpass bench calibrates the whole circuit with mode high from en at 320
+MHz and reads the 100 MHz tone over one staircase period. The search held
+codes 26, 14 and 42 at tt, ss_cold and ff_hot, the codes of sine20
+(bandpass_code rows, within one), with sat low (bandpass_sat). The tone was
+54.2, 51.2 and 57.6 mVpp, its in-band spur level (multiples 1 to 13 of
+fclk/16 but the 5th and the 11th) 51.0, 49.8 and 49.3 dBc, set by the 1st
+multiple at every corner (bandpass_spur, at least 35 dBc), and the full
+SFDR 11.6, 11.9 and 11.3 dB, set by the uncancelled image at the 11th
+multiple; the image at the 21st lay at -21.7 to -22.3 dBc. These figures
+hold on the kit's SPICE cells. With the kit's extracted cells the in-band
+spur level at ss_cold falls below 35 dBc, from the same tap latch timing as
+the 20 MHz H2 above. The supply current was 0.713 mA at tt. The model's
+in-band spur level was within 0.02 dB of a transistor tone's at tt (50.41
+against 50.39 dBc, model_bandpass_spur, at most 3 dB). Outside CI (commit
+f45b41d, tt), a 64 MHz clock gave a 20 MHz tone of 78.3 mVpp with an
+in-band spur level of 54.7 dBc, and over 8 mismatch samples at 320 MHz the
+in-band spur level lay from 29.4 to 36.6 dBc, below 35 dBc in 3 samples; no
+row holds the mode over mismatch.
 
 The drawn array (fumsine_array.toml, extracted layout, same CI run): DRC
 clean in the kit's KLayout deck and in Magic, LVS matched, the planted
