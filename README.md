@@ -48,7 +48,9 @@ All figures below come from the CI run of commit a7dda44 on a clean clone
 (`.ci/run` with an empty HOME and shared/ beside it, 2026-12-21), which
 exited 0; the commits after it change only documents, plots and
 signoff/pending. The CI run of commit 0982170, one of those, exited 0
-with the same verdicts and the same figures in every sign-off table.
+with the same verdicts and the same figures in every sign-off table. So
+did that of commit 21d068c (2026-12-22), whose sign-off tables gave the
+datasheet's rows table unchanged when doc/plots/rows.tcl wrote it again.
 fumsine.toml ended SIGNOFF PASS, with every row met and
 its four planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
 fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows, listed in
@@ -242,6 +244,13 @@ builds, the extraction and the planted faults.
 
 The CI run of commit 0982170, the same decks, took 3482 s and 20 478 s
 (341 core-minutes; sine20 8794 s, the drive 3660 s, bandpass 2120 s).
+The CI run of commit 21d068c, again the same decks, took 1542 s and
+8862 s (147 core-minutes; sine20 3676 s, the drive 1346 s, bandpass
+989 s), under the limit. Those three benches took 2.1 to 2.7 times less
+CPU than in the run of commit 0982170 with the same decks, so the
+difference lies in the machine and its load, not in the design, and
+ci_cpu stays listed until the same decks stay under the limit on the
+machine of the earlier runs too.
 
 Against the CI run of commit 740ade5 (283 core-minutes; 256 in that of
 commit 740cac4, the same decks) the fifth-harmonic mode added the
