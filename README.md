@@ -126,8 +126,8 @@ switching activity of one calibration in a gate-level run of the routed
 netlist, so the IP draws at most about 1.0 mA at tt at 20 MHz.
 
 The project's own rows in signoff/fumsine.toml hold the blocks to their
-budgets, and all were met in the same run. The model's H2, H3 and H5 at 20
-MHz lay within 0.23, 0.27 and 2.28 dB of the transistor tone's (model_h2,
+budgets, and all were met in the same run. The model's H2, H3 and H5 at
+20 MHz lay within 0.23, 0.27 and 2.28 dB of the transistor tone's (model_h2,
 model_h3, model_h5, at most 3 dB; the transistor tone runs gear at reltol
 1e-4), and its own SFDR was 70.11 dBc (model_sfdr, at least 60). sine5,
 calibrating at its own 80 MHz clock, held code 26 and 399.4 mV
@@ -171,8 +171,8 @@ outputs unknown, and none unknown after the first falling en
 (logic_reset).
 
 Fifth-harmonic mode (doc/datasheet.rst, Fifth-harmonic mode), same run: the
-bandpass bench calibrates the whole circuit with mode high from en at 320
-MHz and reads the 100 MHz tone over one staircase period. The search held
+bandpass bench calibrates the whole circuit with mode high from en at
+320 MHz and reads the 100 MHz tone over one staircase period. The search held
 codes 26, 14 and 42 at tt, ss_cold and ff_hot, the codes of sine20
 (bandpass_code rows, within one), with sat low (bandpass_sat). The tone was
 54.2, 51.2 and 57.6 mVpp, its in-band spur level (multiples 1 to 13 of
