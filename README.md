@@ -49,8 +49,9 @@ All figures below come from the CI run of commit a7dda44 on a clean clone
 exited 0; the commits after it change only documents, plots and
 signoff/pending. The CI run of commit 0982170, one of those, exited 0
 with the same verdicts and the same figures in every sign-off table. So
-did that of commit 21d068c (2026-12-22), whose sign-off tables gave the
-datasheet's rows table unchanged when doc/plots/rows.tcl wrote it again.
+did those of commits 21d068c and 2da7795 (2026-12-22), whose sign-off
+tables each gave the datasheet's rows table unchanged when
+doc/plots/rows.tcl wrote it again.
 fumsine.toml ended SIGNOFF PASS, with every row met and
 its four planted faults caught. fumsine_array.toml ended SIGNOFF PASS.
 fumsine_crossings.toml ended SIGNOFF OPEN on its two need rows, listed in
@@ -244,9 +245,10 @@ builds, the extraction and the planted faults.
 
 The CI run of commit 0982170, the same decks, took 3482 s and 20 478 s
 (341 core-minutes; sine20 8794 s, the drive 3660 s, bandpass 2120 s).
-The CI run of commit 21d068c, again the same decks, took 1542 s and
-8862 s (147 core-minutes; sine20 3676 s, the drive 1346 s, bandpass
-989 s), under the limit. Those three benches took 2.1 to 2.7 times less
+The CI run of commit 2da7795, again the same decks, took 1558 s and
+9607 s (160 core-minutes; sine20 4412 s, the drive 1425 s, bandpass
+979 s), under the limit, and that of commit 21d068c took 1542 s and
+8862 s (147 core-minutes). Those three benches took 2.0 to 2.6 times less
 CPU than in the run of commit 0982170 with the same decks, so the
 difference lies in the machine and its load, not in the design, and
 ci_cpu stays listed until the same decks stay under the limit on the
